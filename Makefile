@@ -1,0 +1,44 @@
+CELLS := lna_core band_switch band_driver bias_trim
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+PYTHON := python3
+CORNER := typ
+export PDK := ihp-sg13g2
+
+.PHONY: all deps netlists rf bench test signoff pending clean
+
+all: rf
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build $(HOME)/.xschem
+	@touch $@
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@grep -q '^.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# trim search and S-parameters at one corner
+rf: deps netlists
+	signoff sim signoff/swelna.toml rf --corner $(CORNER)
+
+# any other bench at one corner: make bench BENCH=switch CORNER=slow_hot
+bench: deps netlists
+	signoff sim signoff/swelna.toml $(BENCH) --corner $(CORNER)
+
+test: deps netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps netlists
+	signoff run signoff/swelna.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* swelna supply power at the highest trim code, both band states
+
+.include spice/tline.spice
+.include spice/swelna.spice
+
+* supply ramp, reference, code 7, band low then high
+vsup vsrc 0 pwl(0 0 100n {vdd})
+rsup vsrc vcc 0.5
+iiref 0 iref pwl(0 0 100n 100u)
+riref iref 0 500k
+vband bsrc 0 pwl(0 0 400n 0 400.1n {vdd})
+rband bsrc band 1k
+vtrim0 t0src 0 pwl(0 0 1n 0 1.1n {vdd})
+vtrim1 t1src 0 pwl(0 0 1n 0 1.1n {vdd})
+vtrim2 t2src 0 pwl(0 0 1n 0 1.1n {vdd})
+rtrim0 t0src trim0 1k
+rtrim1 t1src trim1 1k
+rtrim2 t2src trim2 1k
+
+xdut rfin rfout band trim0 trim1 trim2 iref vcc 0 swelna
+rin rfin 0 50
+rout rfout 0 50
+
+.options method=gear reltol=1e-4
+.csparam vsupply={vdd}
+.control
+save i(vsup) v(vcc)
+tran 0.1n 800n 0 0.5n
+meas tran i_low avg i(vsup) from=330n to=390n
+meas tran i_high avg i(vsup) from=730n to=790n
+let p_low_mw = -vsupply * i_low * 1e3
+let p_high_mw = -vsupply * i_high * 1e3
+let power_mw = max(p_low_mw, p_high_mw)
+if p_low_mw < 1 or p_high_mw < 1
+  echo "error: supply current missing"
+  quit 1
+end
+echo "p_low_mw = $&p_low_mw"
+echo "p_high_mw = $&p_high_mw"
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,210 @@
+"""rf bench: trim search, S-parameters from 1 to 200 GHz and noise figure of swelna.
+
+Run by signoff as a command bench from the project root, once for each corner and
+mismatch sample. Simulates, then prints each figure as 'name = value'.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from swelna_rf import measure, trim
+
+BANDS = {0: 120e9, 1: 140e9}
+CODES = range(8)
+UNTRIMMED = 4
+SP_POINTS = 200
+MATCH_HALF_WIDTH = 2e9
+TIMEOUT_S = 1500
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def bench_circuit(root, header, netlist, vdd):
+    return f"""swelna rf bench
+.include {header}
+.include {netlist}
+.include {root}/spice/tline.spice
+.include {root}/spice/swelna.spice
+.param vsup={vdd} code={UNTRIMMED} bandv=0 nmode=0
+
+* supply, reference, band and trim
+vsup vsrc 0 {{vsup}}
+rsup vsrc vcc 0.5
+iiref 0 iref 100u
+riref iref 0 500k
+vband bsrc 0 {{bandv}}
+rband bsrc band 1k
+vtrim0 t0src 0 {{vsup*(code-2*floor(code/2))}}
+vtrim1 t1src 0 {{vsup*(floor(code/2)-2*floor(code/4))}}
+vtrim2 t2src 0 {{vsup*floor(code/4)}}
+rtrim0 t0src trim0 1k
+rtrim1 t1src trim1 1k
+rtrim2 t2src trim2 1k
+
+xdut rfin rfout band trim0 trim1 trim2 iref vcc 0 swelna
+
+* ports for .sp, cut off by 1 Tohm in noise mode
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+rp1 p1 rfin {{nmode > 0.5 ? 1e12 : 1e-3}} noisy=0
+vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
+rp2 p2 rfout {{nmode > 0.5 ? 1e12 : 1e-3}} noisy=0
+
+* noiseless 50 ohm source and load for .noise, cut off in sp mode
+vns ns 0 dc 0 ac 1
+rns ns rfin {{nmode > 0.5 ? 50 : 1e12}} noisy=0
+rnl rfout 0 {{nmode > 0.5 ? 50 : 1e12}} noisy=0
+"""
+
+
+def sweep_control(vdd, full):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let Rbase = 50"]
+    for band, centre in BANDS.items():
+        for code in CODES:
+            lines += [f"alterparam code={code}",
+                      f"alterparam bandv={vdd * band}",
+                      "alterparam nmode=0",
+                      "reset"]
+            if full:
+                lines.append(f"sp lin {SP_POINTS} 1e9 200e9")
+            else:
+                lines.append(f"sp lin 3 {centre - 1e9:.6g} {centre + 1e9:.6g}")
+            lines += ["let Rbase = 50", f"wrs2p sp_b{band}_c{code}.s2p"]
+            if full:
+                lines += ["alterparam nmode=1",
+                          "reset",
+                          f"noise v(rfout) vns lin 1 {centre:.6g} {centre:.6g}",
+                          f"wrdata noise_b{band}_c{code}.txt inoise_spectrum"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / name
+    deck.write_text(text)
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    body = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited with {proc.returncode} on {deck.name}; see {log}")
+    for pattern in (r"^\s*Error\b.*", r".*simulation\(s\) aborted.*", r".*could not be simulated.*"):
+        found = re.search(pattern, body, re.MULTILINE | re.IGNORECASE)
+        if found:
+            raise BenchError(f"ngspice reported '{found.group(0).strip()}' in {deck.name}; see {log}")
+
+
+def header_at(header, temp, vdd):
+    text = pathlib.Path(header).read_text()
+    text, n_temp = re.subn(r"^\.temp .*$", f".temp {temp}", text, flags=re.MULTILINE)
+    text, n_vdd = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.MULTILINE)
+    if n_temp != 1 or n_vdd != 1:
+        raise BenchError(f"cannot set temperature and supply in {header}")
+    return text
+
+
+def read_noise(path):
+    if not path.exists():
+        raise BenchError(f"no noise output {path.name}")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise BenchError(f"cannot read {path.name}")
+    return float(rows[0][1])
+
+
+def band_gains(folder):
+    return {band: [measure.s_db(measure.read_network(folder / f"sp_b{band}_c{code}.s2p"), 2, 1, centre)
+                   for code in CODES]
+            for band, centre in BANDS.items()}
+
+
+def main():
+    root = pathlib.Path.cwd()
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run through signoff") from None
+
+    # codes are picked once at 27 C and 2.5 V, at this corner's process, and held
+    nominal = temp == 27 and vdd == 2.5
+    circuit = bench_circuit(root, header, netlist, vdd)
+    run_ngspice(folder, "sweep.sp", circuit + sweep_control(vdd, full=True))
+    if nominal:
+        pick_gains = band_gains(folder)
+    else:
+        pick_folder = folder / "pick"
+        pick_folder.mkdir(exist_ok=True)
+        pick_header = pick_folder / "header.spice"
+        pick_header.write_text(header_at(header, 27, 2.5))
+        run_ngspice(pick_folder, "pick.sp",
+                    bench_circuit(root, pick_header, netlist, 2.5) + sweep_control(2.5, full=False))
+        pick_gains = band_gains(pick_folder)
+    pick = trim.pick_codes(pick_gains[0], pick_gains[1])
+
+    networks = {(band, code): measure.read_network(folder / f"sp_b{band}_c{code}.s2p")
+                for band in BANDS for code in CODES}
+    noise = {(band, code): measure.nf_db(read_noise(folder / f"noise_b{band}_c{code}.txt"))
+             for band in BANDS for code in CODES}
+
+    def gain(band, code):
+        return measure.s_db(networks[band, code], 2, 1, BANDS[band])
+
+    def match(band, code):
+        centre = BANDS[band]
+        return measure.worst_db(networks[band, code], 1, 1, centre - MATCH_HALF_WIDTH, centre + MATCH_HALF_WIDTH)
+
+    codes = {0: pick.code_low, 1: pick.code_high}
+    figures = {
+        "code_low": codes[0],
+        "code_high": codes[1],
+        "s21_low_db": gain(0, codes[0]),
+        "s21_high_db": gain(1, codes[1]),
+    }
+    figures["s21_min_db"] = min(figures["s21_low_db"], figures["s21_high_db"])
+    figures["balance_db"] = abs(figures["s21_low_db"] - figures["s21_high_db"])
+    figures["nf_low_db"] = noise[0, codes[0]]
+    figures["nf_high_db"] = noise[1, codes[1]]
+    figures["s11_low_db"] = match(0, codes[0])
+    figures["s11_high_db"] = match(1, codes[1])
+
+    # stability over every code and both bands
+    worst_mu = min((measure.mu_min(networks[key], 1e9, 200e9) + key for key in networks))
+    worst_mu_prime = min((measure.mu_prime_min(networks[key], 1e9, 200e9) + key for key in networks))
+    mu_value, mu_freq, mu_band, mu_code = worst_mu
+    figures["mu_min"] = mu_value
+    figures["mu_prime_min"] = worst_mu_prime[0]
+    figures["mu_min_freq_ghz"] = mu_freq / 1e9
+    figures["mu_min_band"] = mu_band
+    figures["mu_min_code"] = mu_code
+    figures["s22_at_mu_min_db"] = measure.s_db(networks[mu_band, mu_code], 2, 2, mu_freq)
+
+    # untrimmed, code 4 in both bands
+    figures["s21_low_untrimmed_db"] = gain(0, UNTRIMMED)
+    figures["s21_high_untrimmed_db"] = gain(1, UNTRIMMED)
+    figures["balance_untrimmed_db"] = abs(figures["s21_low_untrimmed_db"] - figures["s21_high_untrimmed_db"])
+    figures["nf_low_untrimmed_db"] = noise[0, UNTRIMMED]
+    figures["nf_high_untrimmed_db"] = noise[1, UNTRIMMED]
+
+    # gain at the picked codes under the pick's own conditions
+    figures["s21_low_pick_db"] = pick_gains[0][codes[0]]
+    figures["s21_high_pick_db"] = pick_gains[1][codes[1]]
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, trim.TrimError, subprocess.TimeoutExpired) as error:
+        print(f"rf bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
