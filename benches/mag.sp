@@ -5,7 +5,7 @@ xcore vcc 0 in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 lna_co
 * supply and code-4 mirror references
 vsup sup 0 dc {vdd} pwl(0 0 200n {vdd})
 rsup sup vcc 0.5
-ibias1 0 ibias1 dc 0.8m pwl(0 0 200n 0.8m)
+ibias1 0 ibias1 dc 1.0m pwl(0 0 200n 1.0m)
 rref1 ibias1 0 500k
 ibias2 0 ibias2 dc 0.65m pwl(0 0 200n 0.65m)
 rref2 ibias2 0 500k

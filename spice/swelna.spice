@@ -5,9 +5,9 @@
 * inductance and the cells are not drawn yet.
 
 .subckt swelna rfin rfout band trim0 trim1 trim2 iref vcc gnd
-+ tsh=0.71p cin=175f tin=0.122p te1=0.0772p
-+ t5=0.604p cb=377f t6=1.45p t9=1.13p t11=1.08p c11=32.9f
-+ t8=1.02p t7=1.24p cout=266f
++ tsh=0.695p cin=130f tin=0.114p te1=0.0552p
++ t5=0.574p cb=450f t6=1.82p t9=0.952p t11=0.962p c11=30.2f
++ t8=0.933p t7=1.91p cout=295f
 + zsh=50 zin=50 ze1=50 z5=50 z6=50 z9=50 z11=50 z8=50 z7=50
 
 * input network

@@ -58,6 +58,15 @@ rp2 p2 rfout {{nmode > 0.5 ? 1e12 : 1e-3}} noisy=0
 vns ns 0 dc 0 ac 1
 rns ns rfin {{nmode > 0.5 ? 50 : 1e12}} noisy=0
 rnl rfout 0 {{nmode > 0.5 ? 50 : 1e12}} noisy=0
+
+* Newton starts near the bias point. Without these a mismatch sample at typ
+* failed every gmin and source step from the dead state.
+.nodeset v(xdut.in1)=0.87 v(xdut.ibias1)=0.88 v(xdut.xcore.mb1)=0.87
+.nodeset v(xdut.in2)=0.86 v(xdut.ibias2)=0.87 v(xdut.xcore.mb2)=0.86
+.nodeset v(xdut.xcore.casc1)={{0.805*vsup}} v(xdut.xcore.casc2)={{0.805*vsup}}
+.nodeset v(xdut.xcore.c1)={{0.805*vsup-0.88}} v(xdut.xcore.c3)={{0.805*vsup-0.85}}
+.nodeset v(xdut.out1)={{vsup-0.1}} v(xdut.feed1)={{vsup-0.1}} v(xdut.out2)={{vsup-0.08}} v(xdut.feed2)={{vsup-0.08}}
+.nodeset v(xdut.xtrim.pgate)={{vsup-1.25}} v(iref)=1.1
 """
 
 

@@ -28,8 +28,8 @@ C {lab_pin.sym} 40 -200 2 0 {name=l_Q2_S sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
-Nx=10}
-T {10 units: low base resistance, 5.5 mA at code 7} 40 -160 0 0 0.2 0.2 {}
+Nx=5}
+T {5 units, as q1: less collector capacitance, 1.8 dB more stage mag at slow_hot} 40 -160 0 0 0.2 0.2 {}
 N 920 -30 920 -50 {lab=c3}
 C {lab_pin.sym} 920 -50 1 0 {name=l_Q3_C sig_type=std_logic lab=c3}
 N 880 0 860 0 {lab=in2}

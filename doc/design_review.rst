@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work started and again in a second reading of the
+plan against the specification. Each row gives the failing case, its severity, the fix
+carried in the design (or the reason there is none) and the bench or test that covers it.
+Figures named here are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Cascode dividers at 0.82 to 0.84 of vcc let Vce1 reach 1.41 to 1.44 V at fast or slow
+       process, 85 C, 2.625 V and code 0, where Vbe of Q2 is only 0.76 V.
+     - high
+     - Both dividers at 0.805 of vcc. The vce row runs at 2.625 V at -40 and 85 C at every
+       process corner.
+     - headroom bench, row vce
+   * - DR2
+     - vcc present before iref: the dividers hold the cascode bases near 2.1 V while no
+       current flows, so Vce1 reaches about 1.8 V.
+     - medium
+     - None yet. The headroom bench measures the case (vce_noref_v) and the project row
+       vce_noref holds it to 1.4 V; it is open in signoff/pending. A datasheet warning is not
+       accepted as the fix, because the specification allows no Vce above 1.4 V at 2.625 V.
+     - headroom bench, row vce_noref (open)
+   * - DR3
+     - Switch on state: the resistive floor is RE + RCX over three devices (2.7 ohm, 3.3 ohm at
+       the slow corner), and 5 pH of strap and via inductance takes isolation to -14.3 dB.
+       More than about 1.5 mA of base current a device buys nothing.
+     - medium
+     - 1.5 mA of base current a device at typical, a 3 pH budget for the emitter and ground
+       connections, carried as an estimate in the switch bench and in the top level.
+     - switch bench, row switch_isolation
+   * - DR4
+     - Switch off state: three Nx 10 devices give about 29 fF, so an L11 sized for 10 fF
+       resonates near 70 GHz and detunes the low band. R_OFF costs about 0.5 dB.
+     - medium
+     - L11 sized against the simulated off capacitance (25 to 35 fF over corners with the
+       strap estimate). The off loss is in the gain budget.
+     - switch bench (s21_off_db); rf bench low-band rows
+   * - DR5
+     - An early block diagram joined X to in2, which returns Q3's base to gnd through L9.
+     - medium
+     - C11 couples out1 to in2; X joins only L6, L9, L11 and the switch.
+     - rf bench gain rows
+   * - DR6
+     - mu at 1 GHz equals 1/|S22| once the series capacitors cut the gain; a nearly lossless
+       output reads mu = 1.0006 against the 1.001 bar.
+     - medium
+     - Cout of 250 fF or more and a damping rppd in the feed2 decoupling of lna_core.
+     - rf bench prints mu_min_freq_ghz and s22_at_mu_min_db; row mu
+   * - DR7
+     - The trim rule had no tie rule, so a last-maximum pick could return 2.6 dB of
+       imbalance where a pair with 0.1 dB existed.
+     - medium
+     - Ties are broken by the smaller difference, then the lower code sum.
+     - tests/test_trim.py, in both band orders
+   * - DR8
+     - Mirror base current at beta 250 takes up to 19% off the stage currents; self-heating
+       lifts the ratio; the divider Thevenin resistance was too high.
+     - medium
+     - Compensating resistors 5 R1 and 10 R2 in the mirror diodes, dividers at 0.63 mA and
+       1.13 mA (623 and 347 ohm). Self-heating lifts the ratio by about 5% at typical.
+     - mag bench (ic1_ma, ic3_ma), headroom bench (supply currents), power bench
+   * - DR9
+     - Gain at slow_hot: the wcs HBT corner and 85 C cut both stages.
+     - high
+     - Cascode MAG measured first (about 6.3 dB a stage lost at 140 GHz, far beyond the
+       plan's 2 to 5 dB for two stages). Q2 reduced to Nx 5, stage 1 raised to 5 mA at
+       code 4, and the networks designed for gain at slow_hot.
+     - mag bench; rf bench at slow_hot, rows s21_low and s21_high
+   * - R2-1
+     - Codes re-picked at each temperature hide a part that was trimmed once at production
+       test and then falls below 10 dB when hot.
+     - high
+     - Codes are picked once per process corner at 27 C and 2.5 V and held over supply and
+       temperature. Among pairs within 1 dB, the highest lower gain is taken.
+     - rf bench (every row uses the held codes); tests/test_trim.py
+   * - R2-2
+     - Inductance in the cascode-base decoupling return and at Q3's emitter is never
+       simulated, so mu and gain can pass falsely.
+     - high
+     - e2, dret1 and dret2 are lna_core ports. The top level carries 3 pH on each as a
+       budget for the drawn straps. The mag bench showed stage 2 marginal at 5 pH and
+       unstable at 10 pH, so 3 pH is a hard layout budget.
+     - mag bench (k1_min, k2_min); rf bench row mu
+   * - R2-3
+     - A fixed series R set for Q = 37 at 130 GHz gives the lines a Q of 8.5 at 30 GHz,
+       which damps low-frequency resonances and flatters mu.
+     - medium
+     - tline uses a conductor-loss ladder whose resistance follows sqrt(f) within 11% from
+       1 to 200 GHz, with Q = 37 at 130 GHz.
+     - rf bench row mu
+   * - R2-4
+     - Same case as DR2: with vcc before iref, Vce1 reaches about 1.8 V, while vce_max_v
+       covered only runs with iref present.
+     - medium
+     - As DR2: measured and held by the project row vce_noref, which is open.
+     - headroom bench, row vce_noref (open)
