@@ -1,6 +1,6 @@
 swelna bias_trim output currents at codes 0, 4 and 7
 
-xdut iref trim0 trim1 trim2 ibias1 ibias2 vcc 0 bias_trim
+xdut iref trim0 trim1 trim2 ibias1 ibias2 vcc 0 sleep bias_trim
 
 * supply ramp and reference
 vsupply supply 0 pwl(0 0 2u {vdd})
@@ -27,7 +27,7 @@ rcomp2 mirror2 base2 10k
 .options method=gear
 
 .control
-save i(vsense1) i(vsense2) i(vsupply) v(ibias1) v(ibias2)
+save i(vsense1) i(vsense2) i(vsupply) v(ibias1) v(ibias2) v(sleep)
 tran 5n 30u
 
 * a failed measure is an ngspice error, which voids the run
@@ -40,6 +40,7 @@ meas tran ibias2_c7 find i(vsense2) at=29.9u > /dev/null
 meas tran isupply_c7 find i(vsupply) at=29.9u > /dev/null
 meas tran node1_c7 find v(ibias1) at=29.9u > /dev/null
 meas tran node2_c7 find v(ibias2) at=29.9u > /dev/null
+meas tran sleep_c7 find v(sleep) at=29.9u > /dev/null
 
 * the supply source also carries both output currents
 let idd_trim = -isupply_c7 - ibias1_c7 - ibias2_c7
@@ -60,5 +61,6 @@ echo "ibias2_c7_ua = $&ibias2_c7_ua"
 echo "idd_trim_ua = $&idd_trim_ua"
 echo "ibias1_node_c7_v = $&node1_c7"
 echo "ibias2_node_c7_v = $&node2_c7"
+echo "sleep_c7_v = $&sleep_c7"
 .endc
 .end

@@ -1,6 +1,6 @@
 * lna_core stage characterisation: cascode mag and rollett k of each stage
 
-xcore vcc 0 in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 lna_core
+xcore vcc 0 in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 0 lna_core
 
 * supply and code-4 mirror references
 vsup sup 0 dc {vdd} pwl(0 0 200n {vdd})

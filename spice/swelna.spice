@@ -36,8 +36,8 @@ xl7 out2 no gnd tline z0={z7} td={t7}
 xcout no rfout cap_cmim w={sqrt(cout/1.5e-3)} l={sqrt(cout/1.5e-3)}
 
 * core and bias
-xcore vcc gnd in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 lna_core
-xtrim iref trim0 trim1 trim2 ibias1 ibias2 vcc gnd bias_trim
+xcore vcc gnd in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 sleep lna_core
+xtrim iref trim0 trim1 trim2 ibias1 ibias2 vcc gnd sleep bias_trim
 le2 e2 gnd 3p
 ldret1 dret1 gnd 3p
 ldret2 dret2 gnd 3p

@@ -67,6 +67,7 @@ rnl rfout 0 {{nmode > 0.5 ? 50 : 1e12}} noisy=0
 .nodeset v(xdut.xcore.c1)={{0.805*vsup-0.88}} v(xdut.xcore.c3)={{0.805*vsup-0.85}}
 .nodeset v(xdut.out1)={{vsup-0.1}} v(xdut.feed1)={{vsup-0.1}} v(xdut.out2)={{vsup-0.08}} v(xdut.feed2)={{vsup-0.08}}
 .nodeset v(xdut.xtrim.pgate)={{vsup-1.25}} v(iref)=1.1
+.nodeset v(xdut.xcore.vsw)={{vsup-0.05}} v(xdut.sleep)=0
 """
 
 

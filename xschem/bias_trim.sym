@@ -35,5 +35,8 @@ B 5 -2.5 -102.5 2.5 -97.5 {name=vcc dir=inout sim_pinnumber=7}
 L 7 0 100 0 80 {}
 T {gnd} 5 65 0 0 0.2 0.2 {}
 B 5 -2.5 97.5 2.5 102.5 {name=gnd dir=inout sim_pinnumber=8}
+L 7 80 60 100 60 {}
+T {sleep} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=sleep dir=out sim_pinnumber=9}
 T {@symname} -45 -10 0 0 0.25 0.25 {}
 T {@name} 85 -95 0 0 0.2 0.2 {}

@@ -156,8 +156,8 @@ l=36.5u
 m=1
 spiceprefix=X}
 T {2 pF: holds the mirror node at rf} 760 340 0 0 0.2 0.2 {}
-N -400 -450 -400 -470 {lab=vcc}
-C {lab_pin.sym} -400 -470 1 0 {name=l_RT1_P sig_type=std_logic lab=vcc}
+N -400 -450 -400 -470 {lab=vsw}
+C {lab_pin.sym} -400 -470 1 0 {name=l_RT1_P sig_type=std_logic lab=vsw}
 N -400 -390 -400 -370 {lab=casc1}
 C {lab_pin.sym} -400 -370 3 0 {name=l_RT1_M sig_type=std_logic lab=casc1}
 C {sg13g2_pr/rppd.sym} -400 -420 0 0 {name=RT1
@@ -168,7 +168,7 @@ body=gnd
 spiceprefix=X
 b=0
 m=1}
-T {divider top: casc1 at 0.805 vcc} -360 -380 0 0 0.2 0.2 {}
+T {divider top: casc1 at 0.805 vsw} -360 -380 0 0 0.2 0.2 {}
 N -400 -310 -400 -330 {lab=casc1}
 C {lab_pin.sym} -400 -330 1 0 {name=l_RB1_P sig_type=std_logic lab=casc1}
 N -400 -250 -400 -230 {lab=gnd}
@@ -217,8 +217,8 @@ spiceprefix=X
 b=0
 m=1}
 T {10 ohm: damps the bulk return} -60 -160 0 0 0.2 0.2 {}
-N 500 -450 500 -470 {lab=vcc}
-C {lab_pin.sym} 500 -470 1 0 {name=l_RT2_P sig_type=std_logic lab=vcc}
+N 500 -450 500 -470 {lab=vsw}
+C {lab_pin.sym} 500 -470 1 0 {name=l_RT2_P sig_type=std_logic lab=vsw}
 N 500 -390 500 -370 {lab=casc2}
 C {lab_pin.sym} 500 -370 3 0 {name=l_RT2_M sig_type=std_logic lab=casc2}
 C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=RT2
@@ -229,7 +229,7 @@ body=gnd
 spiceprefix=X
 b=0
 m=1}
-T {divider top: casc2 at 0.805 vcc} 540 -380 0 0 0.2 0.2 {}
+T {divider top: casc2 at 0.805 vsw} 540 -380 0 0 0.2 0.2 {}
 N 500 -310 500 -330 {lab=casc2}
 C {lab_pin.sym} 500 -330 1 0 {name=l_RB2_P sig_type=std_logic lab=casc2}
 N 500 -250 500 -230 {lab=gnd}
@@ -278,19 +278,19 @@ spiceprefix=X
 b=0
 m=1}
 T {10 ohm: damps the bulk return} 840 -160 0 0 0.2 0.2 {}
-N 150 -480 150 -500 {lab=vcc}
-C {lab_pin.sym} 150 -500 1 0 {name=l_RF1_P sig_type=std_logic lab=vcc}
+N 150 -480 150 -500 {lab=vsw}
+C {lab_pin.sym} 150 -500 1 0 {name=l_RF1_P sig_type=std_logic lab=vsw}
 N 150 -420 150 -400 {lab=feed1}
 C {lab_pin.sym} 150 -400 3 0 {name=l_RF1_M sig_type=std_logic lab=feed1}
 C {sg13g2_pr/rppd.sym} 150 -450 0 0 {name=RF1
 w=16u
-l=0.85u
+l=0.654u
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-T {18 ohm: 0.1 V at 5.5 mA (code 7)} 190 -410 0 0 0.2 0.2 {}
+T {15 ohm: with the switch drop, q2 keeps its vce} 190 -410 0 0 0.2 0.2 {}
 N 300 -380 300 -400 {lab=feed1}
 C {lab_pin.sym} 300 -400 1 0 {name=l_CF1_c0 sig_type=std_logic lab=feed1}
 N 300 -320 300 -300 {lab=gnd}
@@ -302,19 +302,19 @@ l=36.5u
 m=1
 spiceprefix=X}
 T {2 pF: rf ground at the end of l5} 340 -310 0 0 0.2 0.2 {}
-N 1050 -480 1050 -500 {lab=vcc}
-C {lab_pin.sym} 1050 -500 1 0 {name=l_RF2_P sig_type=std_logic lab=vcc}
+N 1050 -480 1050 -500 {lab=vsw}
+C {lab_pin.sym} 1050 -500 1 0 {name=l_RF2_P sig_type=std_logic lab=vsw}
 N 1050 -420 1050 -400 {lab=feed2}
 C {lab_pin.sym} 1050 -400 3 0 {name=l_RF2_M sig_type=std_logic lab=feed2}
 C {sg13g2_pr/rppd.sym} 1050 -450 0 0 {name=RF2
-w=24u
-l=0.765u
+w=30u
+l=0.77u
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-T {11 ohm: 0.1 V at 8.95 mA (code 7)} 1090 -410 0 0 0.2 0.2 {}
+T {9 ohm: with the switch drop, q4 keeps its vce} 1090 -410 0 0 0.2 0.2 {}
 N 1200 -380 1200 -400 {lab=feed2}
 C {lab_pin.sym} 1200 -400 1 0 {name=l_CF2_c0 sig_type=std_logic lab=feed2}
 N 1200 -320 1200 -300 {lab=gnd}
@@ -364,3 +364,27 @@ C {ipin.sym} -800 -100 0 0 {name=p11 lab=ibias1}
 C {ipin.sym} -800 -60 0 0 {name=p12 lab=ibias2}
 C {iopin.sym} -800 -20 0 0 {name=p13 lab=dret1}
 C {iopin.sym} -800 20 0 0 {name=p14 lab=dret2}
+N 1570 -530 1570 -550 {lab=vcc}
+C {lab_pin.sym} 1570 -550 1 0 {name=l_MSW_S sig_type=std_logic lab=vcc}
+N 1570 -470 1570 -450 {lab=vsw}
+C {lab_pin.sym} 1570 -450 3 0 {name=l_MSW_D sig_type=std_logic lab=vsw}
+N 1530 -500 1510 -500 {lab=sleep}
+C {lab_pin.sym} 1510 -500 0 0 {name=l_MSW_G sig_type=std_logic lab=sleep}
+N 1570 -500 1590 -500 {lab=vcc}
+C {lab_pin.sym} 1590 -500 2 0 {name=l_MSW_B sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1550 -500 0 0 {name=MSW w=2000u l=0.45u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X as=383p ad=380p ps=2096.6u pd=2076u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+T {2000u in 200 fingers: 60 mV at 17.6 mA (code 7), 78 mV at slow_hot} 1600 -470 0 0 0.2 0.2 {}
+T {the stage supply is cut while sleep is high, so no npn sees the full vcc before iref arrives} 1500 -600 0 0 0.2 0.2 {}
+N 1750 -380 1750 -400 {lab=vsw}
+C {lab_pin.sym} 1750 -400 1 0 {name=l_CSW_c0 sig_type=std_logic lab=vsw}
+N 1750 -320 1750 -300 {lab=gnd}
+C {lab_pin.sym} 1750 -300 3 0 {name=l_CSW_c1 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1750 -350 0 0 {name=CSW
+model=cap_cmim
+w=51.65u
+l=51.65u
+m=1
+spiceprefix=X}
+T {4 pF: holds vsw against the switch resistance} 1790 -310 0 0 0.2 0.2 {}
+C {ipin.sym} -800 60 0 0 {name=p15 lab=sleep}
