@@ -26,10 +26,11 @@ Figures named here are from the schematic.
      - vcc present before iref: the dividers hold the cascode bases near 2.1 V while no
        current flows, so Vce1 reaches about 1.8 V.
      - medium
-     - None yet. The headroom bench measures the case (vce_noref_v) and the project row
-       vce_noref holds it to 1.4 V; it is open in signoff/pending. A datasheet warning is not
-       accepted as the fix, because the specification allows no Vce above 1.4 V at 2.625 V.
-     - headroom bench, row vce_noref (open)
+     - A PMOS switch in lna_core feeds both collector loads and both dividers from vsw, and
+       bias_trim turns it off (sleep high) whenever no iref flows. With vcc first the
+       highest npn Vce is 0.21 V. A datasheet warning was not accepted as the fix, because
+       the specification allows no Vce above 1.4 V at 2.625 V.
+     - headroom bench, project row vce_noref
    * - DR3
      - Switch on state: the resistive floor is RE + RCX over three devices (2.7 ohm, 3.3 ohm at
        the slow corner), and 5 pH of strap and via inductance takes isolation to -14.3 dB.
@@ -42,8 +43,9 @@ Figures named here are from the schematic.
      - Switch off state: three Nx 10 devices give about 29 fF, so an L11 sized for 10 fF
        resonates near 70 GHz and detunes the low band. R_OFF costs about 0.5 dB.
      - medium
-     - L11 sized against the simulated off capacitance (25 to 35 fF over corners with the
-       strap estimate). The off loss is in the gain budget.
+     - The simulated off capacitance is 26 to 35 fF over corners with the strap estimate
+       (30 fF at typical). L11, a 0.96 ps stub of 50 ohm, is 58.7 pH at 120 GHz and
+       resonates 30 fF at 119 GHz. The off loss is in the gain, which is met at slow_hot.
      - switch bench (s21_off_db); rf bench low-band rows
    * - DR5
      - An early block diagram joined X to in2, which returns Q3's base to gnd through L9.
@@ -102,5 +104,6 @@ Figures named here are from the schematic.
      - Same case as DR2: with vcc before iref, Vce1 reaches about 1.8 V, while vce_max_v
        covered only runs with iref present.
      - medium
-     - As DR2: measured and held by the project row vce_noref, which is open.
-     - headroom bench, row vce_noref (open)
+     - As DR2. The vcc-first run is held to 1.4 V by the project row vce_noref at 2.625 V,
+       -40 and 85 C, at every process corner.
+     - headroom bench, project row vce_noref

@@ -1,43 +1,54 @@
-* swelna top level: networks, lines and the four leaf cells
-*
-* Lines are lumped (tline). The estimated wire loads (2 fF on each RF node of a cell that is not
-* drawn yet) and the estimated strap and via inductances stay here, because Magic extracts no
-* inductance and the cells are not drawn yet.
+* The estimated wire loads (2 fF on each RF node of a cell that is not drawn yet) and the
+* estimated strap and via inductances stay in this level, because Magic extracts no inductance.
+* Line lengths are delays in ps at z0 = 50 ohm; 1 ps is 50.4 degrees at 140 GHz.
 
 .subckt swelna rfin rfout band trim0 trim1 trim2 iref vcc gnd
-+ tsh=0.695p cin=130f tin=0.114p te1=0.0552p
-+ t5=0.574p cb=450f t6=1.82p t9=0.952p t11=0.962p c11=30.2f
-+ t8=0.933p t7=1.91p cout=295f
-+ zsh=50 zin=50 ze1=50 z5=50 z6=50 z9=50 z11=50 z8=50 z7=50
 
 * input network
-xlsh rfin gnd gnd tline z0={zsh} td={tsh}
-xcin rfin nin cap_cmim w={sqrt(cin/1.5e-3)} l={sqrt(cin/1.5e-3)}
-xlin nin in1 gnd tline z0={zin} td={tin}
-xle1 e1 gnd gnd tline z0={ze1} td={te1}
+* shunt stub at the pad: 39 pH at 130 GHz, lifts the low real part of stage 1's input
+xlsh rfin gnd gnd tline z0=50 td=0.695p
+* dc block and series match, resonates the input capacitance of q1 across both bands
+xcin rfin nin cap_cmim w=9.30u l=9.30u
+* short feed from the block to the base pad
+xlin nin in1 gnd tline z0=50 td=0.114p
+* emitter strap of q1: minimal degeneration, the gain at slow_hot binds
+xle1 e1 gnd gnd tline z0=50 td=0.0552p
 
 * interstage network
-xl5 out1 feed1 gnd tline z0={z5} td={t5}
-xcb out1 ny cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
-xl6 ny x gnd tline z0={z6} td={t6}
-xl9 x gnd gnd tline z0={z9} td={t9}
-xl11 x gnd gnd tline z0={z11} td={t11}
-xc11 out1 in2 cap_cmim w={sqrt(c11/1.5e-3)} l={sqrt(c11/1.5e-3)}
+* collector stub to the decoupled feed1, tunes out q2's output capacitance
+xl5 out1 feed1 gnd tline z0=50 td=0.574p
+* dc block of the switched stub, a near short in band
+xcb out1 ny cap_cmim w=17.3u l=17.3u
+* first stub segment, alone in band 1 (switch on)
+xl6 ny x gnd tline z0=50 td=1.82p
+* second stub segment, added in band 0 (switch off)
+xl9 x gnd gnd tline z0=50 td=0.952p
+* 58.7 pH at 120 GHz, resonates the 30 fF of the off switch
+xl11 x gnd gnd tline z0=50 td=0.962p
+* series coupling to stage 2, sets the load line of stage 1
+xc11 out1 in2 cap_cmim w=4.49u l=4.49u
 
 * switch and its drive
+* budget for the emitter and ground straps of the switch; isolation fails near 5.3 pH
 lsw x sw 3p
 xsw sw ctl gnd band_switch
+* quarter wave at 140 GHz from the decoupled drive node, an open at the bases
 xl10 drive ctl gnd tline z0=60 td=1.786p
 xdrv band drive vcc gnd band_driver
 
 * output network
-xl8 out2 feed2 gnd tline z0={z8} td={t8}
-xl7 out2 no gnd tline z0={z7} td={t7}
-xcout no rfout cap_cmim w={sqrt(cout/1.5e-3)} l={sqrt(cout/1.5e-3)}
+* collector stub to the decoupled feed2
+xl8 out2 feed2 gnd tline z0=50 td=0.933p
+* series line to the output block
+xl7 out2 no gnd tline z0=50 td=1.91p
+* 295 fF keeps port 2 lossy at 1 GHz, so mu stays above 1.001 there
+xcout no rfout cap_cmim w=14.0u l=14.0u
 
 * core and bias
 xcore vcc gnd in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 sleep lna_core
 xtrim iref trim0 trim1 trim2 ibias1 ibias2 vcc gnd sleep bias_trim
+* budgets for the emitter strap of q3 and the cascode-base decoupling returns
+* stage 2 is marginal at 5 pH and unstable at 10 pH in these returns
 le2 e2 gnd 3p
 ldret1 dret1 gnd 3p
 ldret2 dret2 gnd 3p

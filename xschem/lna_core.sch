@@ -16,7 +16,7 @@ C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=5}
-T {5 units: 4 mA at code 4, 0.8 mA per unit for low noise} 40 40 0 0 0.2 0.2 {}
+T {5 units: 5 mA at code 4, 1 mA per unit for gain at slow_hot} 40 40 0 0 0.2 0.2 {}
 N 20 -230 20 -250 {lab=out1}
 C {lab_pin.sym} 20 -250 1 0 {name=l_Q2_C sig_type=std_logic lab=out1}
 N -20 -200 -40 -200 {lab=casc1}

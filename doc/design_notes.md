@@ -43,6 +43,28 @@ for the balance at typical.
   ohm). The dividers run at 0.63 mA and 1.13 mA (623 and 347 ohm), 0.2 mA above budget.
 - Self-heating lifts the mirror ratios by 5.1% and 5.8% at typ, against 10% in the plan.
 
+## Supply with iref absent
+
+**Failure.** With vcc at 2.625 V and iref absent (vcc first at power-up), the headroom bench
+read 1.50 to 1.77 V on Q1, because the dividers held the cascode bases at 0.805 vcc while no
+current flowed. Collapsing the dividers alone leaves Q2's emitter floating low under a fed
+collector, so Q2 then sees about vcc.
+**Fix.** MSW, a 2000 um sg13_hv PMOS, feeds RF1, RF2 and both dividers from vsw. bias_trim
+senses iref with a 12 uA NMOS sink against a 1 to 2 uA pull-up (at least 6.9 times over
+corners) and drives sleep through two inverters, since the bare pull-up would slew the MSW
+gate at about 1 V/us. The highest npn Vce with vcc first is now 0.21 V. MSW drops 59 mV at
+code 7 at typical and 78 mV at slow_hot.
+**Second failure.** Cutting RF1 and RF2 by the whole switch drop raised vce_max_v to
+1.389 V, because the cascode base now tracks vsw and Vce2 grows with about 0.8 of that cut.
+RF1 is 15 ohm and RF2 9 ohm, which gives 1.373 V.
+
+## Operating point of the rf bench
+
+A mismatch sample at typ failed every gmin and source step and the transient operating
+point from the dead state ('timestep too small'), which voided the gain_mismatch row. The rf
+bench now gives nodesets near the bias point on the mirror, cascode, collector, trim and
+switch-supply nodes; the same sample converges in about a second.
+
 ## Band switch and driver
 
 - The first driver gave 3.94 mA of base current against 4.5 mA: RB was sized without the
@@ -72,3 +94,18 @@ for the balance at typical.
   constant.
 - The first top level sized the cap_cmim side as sqrt(C/1.5e-3) um instead of metres, which
   gave attofarad capacitors and a dead amplifier; the rf bench read -353 dB.
+
+## Crossing runs
+
+Run once outside CI with `signoff sim` on a scratch configuration that adds four corners,
+rf and switch benches with `--samples 0`, headroom at 2.625 V, -40 and 85 C. All rows held.
+
+| Corner | Gain low / high after trim (dB) | NF low / high (dB) | Worst S11 low / high (dB) | mu_min | Switch on (dB) | vce_max_v (V) |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 2.375 V, passives and HBT bcs | 19.27 / 19.04 | 6.13 / 5.89 | -9.53 / -17.36 | 1.0028 | -18.05 | |
+| ff, 85 C, 2.625 V, passives and HBT bcs | 19.50 / 19.35 | 6.12 / 5.86 | -9.40 / -17.27 | 1.0027 | -18.08 | |
+| ss, 27 C, 2.5 V, HBT wcs, passives bcs | 14.45 / 14.46 | 7.60 / 7.50 | -11.66 / -21.59 | 1.0029 | -16.44 | 1.3805 |
+| ff, 27 C, 2.5 V, HBT bcs, passives wcs | 24.34 / 24.63 | 5.12 / 4.80 | -10.52 / -16.77 | 1.0041 | -18.10 | 1.3523 |
+
+vce_max_v has 20 mV of margin at the wcs HBT and bcs passive crossing at -40 C, the
+least of any run.
