@@ -41,7 +41,7 @@ let vqsw = 0 - v(xdut.sw)
 * vcc present, iref absent
 let vce_noref_v = 0
 foreach q vq1 vq2 vq3 vq4 vqm1 vqm2 vqsw
-  meas tran m_noref find $q at=290n
+  meas tran m_noref find $q at=290n > /dev/null
   if m_noref > vce_noref_v
     let vce_noref_v = m_noref
   end
@@ -51,19 +51,17 @@ end
 let vce_max_v = 0
 foreach t 490n 690n 890n 1090n
   foreach q vq1 vq2 vq3 vq4 vqm1 vqm2 vqsw
-    meas tran m_step find $q at=$t
+    meas tran m_step find $q at=$t > /dev/null
     if m_step > vce_max_v
       let vce_max_v = m_step
     end
   end
 end
 
-meas tran i_c0 avg i(vsup) from=450n to=490n
-meas tran i_c7 avg i(vsup) from=850n to=890n
+meas tran i_c0 avg i(vsup) from=450n to=490n > /dev/null
+meas tran i_c7 avg i(vsup) from=850n to=890n > /dev/null
 let idd_code0_ma = -1e3 * i_c0
 let idd_code7_ma = -1e3 * i_c7
-meas tran vq1_c0 find vq1 at=490n
-meas tran vq1_c7 find vq1 at=890n
 echo "vce_max_v = $&vce_max_v"
 echo "vce_noref_v = $&vce_noref_v"
 echo "idd_code0_ma = $&idd_code0_ma"

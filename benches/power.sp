@@ -26,8 +26,8 @@ rout rfout 0 50
 .control
 save i(vsup) v(vcc)
 tran 0.1n 800n 0 0.5n
-meas tran i_low avg i(vsup) from=330n to=390n
-meas tran i_high avg i(vsup) from=730n to=790n
+meas tran i_low avg i(vsup) from=330n to=390n > /dev/null
+meas tran i_high avg i(vsup) from=730n to=790n > /dev/null
 let p_low_mw = -vsupply * i_low * 1e3
 let p_high_mw = -vsupply * i_high * 1e3
 let power_mw = max(p_low_mw, p_high_mw)

@@ -29,8 +29,8 @@ let bad = 0
 
 * on state, band at vcc
 tran 10p 40n
-meas tran ib_on avg i(vbase) from=35n to=40n
-meas tran vdrive_on avg v(drive) from=35n to=40n
+meas tran ib_on avg i(vbase) from=35n to=40n > /dev/null
+meas tran vdrive_on avg v(drive) from=35n to=40n > /dev/null
 set ib_on_value = $&ib_on
 set vdrive_on_value = $&vdrive_on
 op
@@ -48,7 +48,7 @@ set s21_on_value = $&s21_db
 alterparam band_level = 0
 reset
 tran 10p 40n
-meas tran vdrive_off avg v(drive) from=35n to=40n
+meas tran vdrive_off avg v(drive) from=35n to=40n > /dev/null
 set vdrive_off_value = $&vdrive_off
 op
 let vdrive_op = v(drive)
