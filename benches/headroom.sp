@@ -1,12 +1,12 @@
-* swelna collector-emitter headroom: codes 0 and 7 in both bands, and vcc before iref
+* swelna collector-emitter headroom: codes 0 and 7 in both bands, vcc before iref, and iref lost
 
 .include spice/tline.spice
 .include spice/swelna.spice
 
-* vcc first, iref from 300 ns
+* vcc first, iref from 300 ns to 1100 ns
 vsup vsrc 0 pwl(0 0 100n {vdd})
 rsup vsrc vcc 0.5
-iiref 0 iref pwl(0 0 300n 0 301n 100u)
+iiref 0 iref pwl(0 0 300n 0 301n 100u 1100n 100u 1101n 0)
 riref iref 0 500k
 
 * code 0 band 0, code 0 band 1, code 7 band 1, code 7 band 0
@@ -27,7 +27,7 @@ rout rfout 0 50
 .control
 save v(xdut.xcore.c1) v(xdut.e1) v(xdut.out1) v(xdut.xcore.c3) v(xdut.e2) v(xdut.out2)
 + v(xdut.ibias1) v(xdut.ibias2) v(xdut.sw) i(vsup)
-tran 0.1n 1100n 0 0.5n
+tran 0.1n 1400n 0 0.1n
 
 * collector-emitter voltage of every npn
 let vq1 = v(xdut.xcore.c1) - v(xdut.e1)
@@ -58,12 +58,23 @@ foreach t 490n 690n 890n 1090n
   end
 end
 
+* whole run after the vcc ramp, both iref steps included
+let after_ramp = time ge 100n
+let vce_peak_v = 0
+foreach q vq1 vq2 vq3 vq4 vqm1 vqm2 vqsw
+  let q_peak = vecmax($q * after_ramp)
+  if q_peak > vce_peak_v
+    let vce_peak_v = q_peak
+  end
+end
+
 meas tran i_c0 avg i(vsup) from=450n to=490n > /dev/null
 meas tran i_c7 avg i(vsup) from=850n to=890n > /dev/null
 let idd_code0_ma = -1e3 * i_c0
 let idd_code7_ma = -1e3 * i_c7
 echo "vce_max_v = $&vce_max_v"
 echo "vce_noref_v = $&vce_noref_v"
+echo "vce_peak_v = $&vce_peak_v"
 echo "idd_code0_ma = $&idd_code0_ma"
 echo "idd_code7_ma = $&idd_code7_ma"
 .endc

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work started and again in a second reading of the
-plan against the specification. Each row gives the failing case, its severity, the fix
-carried in the design (or the reason there is none) and the bench or test that covers it.
-Figures named here are from the schematic.
+The plan was reviewed before design work started, again in a second reading of the plan
+against the specification (R2), and once more after the design changed it (R3: the supply
+switch, the stage-1 current, the held trim codes and the line model). Each row gives the
+failing case, its severity, the fix carried in the design (or the reason there is none)
+and the bench or test that covers it. Figures named here are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,8 @@ Figures named here are from the schematic.
        test and then falls below 10 dB when hot.
      - high
      - Codes are picked once per process corner at 27 C and 2.5 V and held over supply and
-       temperature. Among pairs within 1 dB, the highest lower gain is taken.
+       temperature. Among pairs within 1 dB, those within 0.5 dB of the best lower gain are
+       kept and the smallest difference is taken (see R3-4).
      - rf bench (every row uses the held codes); tests/test_trim.py
    * - R2-2
      - Inductance in the cascode-base decoupling return and at Q3's emitter is never
@@ -107,3 +109,39 @@ Figures named here are from the schematic.
      - As DR2. The vcc-first run is held to 1.4 V by the project row vce_noref at 2.625 V,
        -40 and 85 C, at every process corner.
      - headroom bench, project row vce_noref
+   * - R3-1
+     - vcc first, iref late: the supply switch raised vsw in about 2.5 ns while the cascode
+       bases lagged by about 2 ns behind 623 and 347 ohm, so Q2 and Q4 saw 2.2 to 2.55 V with
+       6 to 8 mA flowing.
+     - high
+     - A 2.5 pF Miller capacitor across the switch sets the vsw slope to about 25 mV/ns,
+       and a kick stage with an iref-referenced pull-down settles vsw before the first
+       steady-state point. Worst peak Vce 1.376 V.
+     - headroom bench, project row vce_peak
+   * - R3-2
+     - iref removed with vcc on: the 1 uA pull-up asserted sleep 95 to 115 ns late, while
+       vsw stayed up with no stage current and Q1 and Q3 reached 1.64 to 1.68 V.
+     - medium
+     - An rppd pull-up against a sink of iref/2 turns the switch off within 14 to 21 ns.
+     - headroom bench (iref steps off at 1100 ns), row vce_peak
+   * - R3-3
+     - Weak iref: sleep released at 6 to 15 uA, where the stages run at about 12% of their
+       current and Q1 and Q3 sit at 1.40 to 1.41 V.
+     - low
+     - Wake at 30 to 42 uA, sleep at 26 to 37 uA over corners (hysteresis), at least 2.36
+       times below the 100 uA reference. A slow iref removal reads 1.376 V at worst.
+     - headroom bench; the threshold sweep was run once outside CI, without mismatch
+   * - R3-4
+     - Trim rule: the highest lower gain alone took a 0.74 dB pair over a 0.01 dB pair for
+       0.01 dB of gain; with code 7 buying 1 dB less at 85 C the held balance became 1.74 dB.
+     - medium
+     - Pairs within 0.5 dB of the best lower gain are kept and the smallest difference is
+       taken.
+     - tests/test_trim.py, in both band orders
+   * - R3-5
+     - The switch devices run at vbe 0.92 to 1.02 V and vce = 0, outside the model's stated
+       range (vbe 0.65 to 0.96 V, vce 0.4 to 2 V), so the isolation is an extrapolation.
+     - low
+     - No fix in the circuit: vbe stays above 0.96 V at -40 C at any useful drive. The
+       datasheet must say so beside the isolation figure.
+     - switch bench; datasheet (not written yet)

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 CODES = 8
 BALANCE_WINDOW_DB = 1.0
+GAIN_BAND_DB = 0.5
 TIE_DB = 1e-6
 
 
@@ -61,17 +62,24 @@ def pick_codes(g_low, g_high):
     over supply and temperature.
 
     A pair of codes (a, b) is balanced when its gains g_low[a] and g_high[b] lie
-    within 1 dB of each other. Among balanced pairs the one with the highest
-    lower gain is taken. Lower gains that agree within 1e-6 dB are a tie, which
-    goes to the smaller gain difference, then to the lower code sum a + b, then
+    within 1 dB of each other. Among balanced pairs, those whose lower gain is
+    within 0.5 dB of the best lower gain are kept, and the one with the smallest
+    gain difference is taken. Differences that agree within 1e-6 dB are a tie,
+    which goes to the higher lower gain, then to the lower code sum a + b, then
     to the lower low-band code. When no pair is balanced, the pair with the
     smallest difference is taken, and ties go to the higher lower gain, the
     lower code sum and the lower low-band code, in that order.
+
+    The held codes must carry both the gain and the balance to 85 C, where code
+    7 buys less gain than at 27 C. Taking the highest lower gain alone can trade
+    0.7 dB of balance for 0.01 dB of gain, and a balance of 1.2 dB at 27 C can
+    grow past 1.5 dB when hot. The 0.5 dB band costs at most that much gain.
 
     The tie rules matter. When the weaker band's best code is shared by many
     pairs, they all have the same lower gain, and a pick that keeps the last
     maximum can return a pair with far more imbalance than the best one.
     """
+
     low = _sweep(g_low, "low")
     high = _sweep(g_high, "high")
 
@@ -83,7 +91,13 @@ def pick_codes(g_low, g_high):
     if balanced:
         return _rank(
             balanced,
-            [(lambda pair: -pair.lower_gain, TIE_DB), (lambda pair: pair.difference, TIE_DB), code_sum, low_code],
+            [
+                (lambda pair: -pair.lower_gain, GAIN_BAND_DB + TIE_DB),
+                (lambda pair: pair.difference, TIE_DB),
+                (lambda pair: -pair.lower_gain, TIE_DB),
+                code_sum,
+                low_code,
+            ],
         )
     return _rank(
         pairs,

@@ -110,3 +110,15 @@ def test_window_edge_is_balanced():
 def test_bad_sweep(g_low, g_high, message):
     with pytest.raises(TrimError, match=message):
         pick_codes(g_low, g_high)
+
+
+def test_near_best_gain_goes_to_smallest_difference():
+    # gain against code from the slow corner at 27 C, with the stronger band 2.99 dB ahead
+    # at code 4; (7, 3) gives 0.01 dB more lower gain than (7, 2) but 0.74 dB of imbalance,
+    # which grows past 1.5 dB at 85 C, where code 7 buys 1 dB less
+    slope = [-3.0, -2.25, -1.5, -0.75, 0.0, 0.5, 1.0, 1.5]
+    weak = [11.0 + step for step in slope]
+    strong = [13.99 + step for step in slope]
+    pick = assert_pick(weak, strong, 7, 2)
+    assert pick.difference == pytest.approx(0.01)
+    assert_pick_both_orders(weak, strong, 7, 2)

@@ -387,4 +387,16 @@ l=51.65u
 m=1
 spiceprefix=X}
 T {4 pF: holds vsw against the switch resistance} 1790 -310 0 0 0.2 0.2 {}
+N 1950 -380 1950 -400 {lab=vsw}
+C {lab_pin.sym} 1950 -400 1 0 {name=l_CSS_c0 sig_type=std_logic lab=vsw}
+N 1950 -320 1950 -300 {lab=sleep}
+C {lab_pin.sym} 1950 -300 3 0 {name=l_CSS_c1 sig_type=std_logic lab=sleep}
+C {sg13g2_pr/cap_cmim.sym} 1950 -350 0 0 {name=CSS
+model=cap_cmim
+w=40.82u
+l=40.82u
+m=1
+spiceprefix=X}
+T {2.5 pF miller cap: with the 94 uA gate pull-down, vsw rises at about 25 mV/ns} 1990 -310 0 0 0.2 0.2 {}
+T {a faster rise lets the cascode bases lag vsw, and q2 overshoots} 1990 -280 0 0 0.2 0.2 {}
 C {ipin.sym} -800 60 0 0 {name=p15 lab=sleep}

@@ -9,24 +9,26 @@ each band so that the gain stays at 10 dB or more in both bands with a balanced 
 It runs from 2.375 to 2.625 V over -40 to 85 C.
 
 ```
-               feed1 (decoupled)                       feed2 (decoupled)
-                   |                                        |
-                   L5                                       L8
-                   |                                        |
+               feed1 (decoupled)                      feed2 (decoupled)
+                   |                                       |
+                   L5                                      L8
+                   |                                       |
  rfin -+-Cin-Lin-in1-[stage 1]-out1-----------C11--------in2-[stage 2]-out2-L7-Cout- rfout
-       |           |   e1           |                    |   e2
-      Lsh         Le1              Cb                  ibias2
-       |           |                |                    |
-      gnd         gnd               L6                   |
-                                    |                    |
-                                    X---L11---gnd        |
-                                    |  \                 |
-                                    L9  [band_switch]    |
-                                    |      | ctl         |
+       |             |   e1         |                          e2
+      Lsh           Le1            Cb
+       |             |              |
+      gnd           gnd             L6
+                                    |
+                                    X---L11---gnd
+                                    |  \
+                                    L9  [band_switch]
+                                    |      | ctl
                                    gnd    L10 (quarter wave at 140 GHz)
-                                           | drive       |
-                                   band ->[band_driver]  |
- iref, trim[2:0] -->[bias_trim]--ibias1 (to stage 1)-----+
+                                           | drive
+                                band -->[band_driver]
+
+ iref, trim[2:0] -->[bias_trim]--ibias1, ibias2--> stage mirrors in lna_core
+                               --sleep---------> stage supply switch in lna_core
 ```
 
 ## Results
@@ -44,8 +46,8 @@ that run is SIGNOFF OPEN: the model row is open, as `signoff/pending` lists.
 | \|S21\| after trim, lower of both band centres, typical | at least 10 | 19.889 | dB | typ | 19.889 | 19.889 | met on the schematic |
 | \|S21\| at 120 GHz, low band, after trim | at least 10 | 13.067 | dB | slow_hot | 13.067 | 23.554 | met on the schematic |
 | \|S21\| at 140 GHz, high band, after trim | at least 10 | 12.94 | dB | slow_hot | 12.94 | 24.384 | met on the schematic |
-| gain difference between band states, after trim | at most 1.5 | 0.83036 | dB | fast_cold | 0.12489 | 0.83036 | met on the schematic |
-| \|S21\| after trim, lower of both band centres, under mismatch | at least 10 | 19.233 | dB | typ sample 3 | 19.233 | 21.455 | met on the schematic |
+| gain difference between band states, after trim | at most 1.5 | 0.83032 | dB | fast_cold | 0.12489 | 0.83032 | met on the schematic |
+| \|S21\| after trim, lower of both band centres, under mismatch | at least 10 | 18.992 | dB | typ sample 8 | 18.992 | 21.329 | met on the schematic |
 | noise figure at 120 GHz, low band, from .noise | at most 10.5 | 8.514 | dB | slow_hot | 4.3305 | 8.514 | met on the schematic |
 | noise figure at 140 GHz, high band, from .noise | at most 10.5 | 8.638 | dB | slow_hot | 3.9291 | 8.638 | met on the schematic |
 | worst \|S11\| from 118 to 122 GHz, low band | at most -6 | -7.7931 | dB | fast_cold | -14.708 | -7.7931 | met on the schematic |
@@ -53,13 +55,14 @@ that run is SIGNOFF OPEN: the model row is open, as `signoff/pending` lists.
 | least mu from 1 to 200 GHz, both bands, every trim code (above 1) | at least 1.001 | 1.0026 |  | fast_cold | 1.0026 | 1.0043 | met on the schematic |
 | least mu' from 1 to 200 GHz, both bands, every trim code (above 1) | at least 1.001 | 1.003 |  | typ | 1.003 | 1.003 | met on the schematic |
 | \|S21\| at 140 GHz of the conducting switch alone, shunt between 50-ohm ports | at most -14 | -16.264 | dB | slow_hot | -18.158 | -16.264 | met on the schematic |
-| supply power, worse band state, highest trim code | at most 65 | 61.083 | mW | typ | 61.083 | 61.083 | met on the schematic |
-| highest collector-emitter voltage of any npn at 2.625 V, at both ends of the temperature range | at most 1.4 | 1.3728 | V | slow_hot temp=-40 vdd=2.625 | 1.2984 | 1.3728 | met on the schematic |
+| supply power, worse band state, highest trim code | at most 65 | 61.152 | mW | typ | 61.152 | 61.152 | met on the schematic |
+| highest collector-emitter voltage of any npn at 2.625 V, at both ends of the temperature range | at most 1.4 | 1.3724 | V | slow_hot temp=-40 vdd=2.625 | 1.2963 | 1.3724 | met on the schematic |
 | model \|S21\| against the extracted transistors, worse band centre | at most 0.5 |  | dB |  |  |  | not measured |
 | input P1dB at 120 GHz, from the model | at least -18 |  | dBm |  |  |  | not measured (stretch) |
 | input P1dB at 140 GHz, from the model | at least -18 |  | dBm |  |  |  | not measured (stretch) |
-| gain difference between band states at the untrimmed code 4 | at most 1.5 | 2.5959 | dB | fast_cold | 0.042007 | 2.5959 | missed on the schematic (stretch) |
+| gain difference between band states at the untrimmed code 4 | at most 1.5 | 2.5959 | dB | fast_cold | 0.042004 | 2.5959 | missed on the schematic (stretch) |
 | highest collector-emitter voltage of any npn with vcc at 2.625 V and iref absent (vcc first at power-up) | at most 1.4 | 0.20811 | V | fast_cold temp=85 vdd=2.625 | 0.17985 | 0.20811 | met on the schematic |
+| highest collector-emitter voltage of any npn at any time after the vcc ramp, through iref arriving late, code and band steps and iref removal, at 2.625 V | at most 1.4 | 1.3763 | V | slow_hot temp=-40 vdd=2.625 | 1.2978 | 1.3763 | met on the schematic |
 
 At typ the trim picks codes 7 (120 GHz) and 6 (140 GHz), with 19.9 and 20.0 dB of gain and
 noise figures of 6.25 and 6.03 dB. Untrimmed (code 4) the gains are 18.0 and 18.8 dB.
@@ -108,8 +111,9 @@ over supply and temperature:
 
 1. Sweep the code from 0 to 7 in each band and read |S21| at the band centre.
 2. Keep the code pairs whose gains differ by 1.0 dB or less.
-3. Take the pair with the highest lower gain. On a tie take the smaller difference, then
-   the lower code sum, then the lower low-band code.
+3. Of those, keep the pairs whose lower gain is within 0.5 dB of the best lower gain, and
+   take the one with the smallest difference. On a tie take the higher lower gain, then the
+   lower code sum, then the lower low-band code.
 4. If no pair lies within 1.0 dB, take the smallest difference, then the highest lower gain,
    then the lower code sum.
 

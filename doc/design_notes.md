@@ -50,13 +50,33 @@ read 1.50 to 1.77 V on Q1, because the dividers held the cascode bases at 0.805 
 current flowed. Collapsing the dividers alone leaves Q2's emitter floating low under a fed
 collector, so Q2 then sees about vcc.
 **Fix.** MSW, a 2000 um sg13_hv PMOS, feeds RF1, RF2 and both dividers from vsw. bias_trim
-senses iref with a 12 uA NMOS sink against a 1 to 2 uA pull-up (at least 6.9 times over
-corners) and drives sleep through two inverters, since the bare pull-up would slew the MSW
-gate at about 1 V/us. The highest npn Vce with vcc first is now 0.21 V. MSW drops 59 mV at
+raises sleep while no iref flows; its first detector, a 12 uA NMOS sink against a 1 to
+2 uA PMOS pull-up driving two inverters, was replaced as the next section describes. The highest npn Vce with vcc first is now 0.21 V. MSW drops 59 mV at
 code 7 at typical and 78 mV at slow_hot.
 **Second failure.** Cutting RF1 and RF2 by the whole switch drop raised vce_max_v to
 1.389 V, because the cascode base now tracks vsw and Vce2 grows with about 0.8 of that cut.
 RF1 is 15 ohm and RF2 9 ohm, which gives 1.373 V.
+
+## Wake-up and iref loss
+
+A later review of the supply switch found three faults, each confirmed in simulation
+(headroom bench and scratch copies of it).
+
+- **Fast wake.** With vcc up first, vsw rose in about 2.5 ns when iref arrived, while the
+  cascode bases lagged by about 2 ns, so vce_peak_v read 2.23 V at typ. A current-limited
+  pull-down on the switch gate gave a 62 ns rise and still 1.409 V at ss -40 C, because
+  vsw came up in two steps and ended at 40 mV/ns against bases 2.5 ns behind; the slope at
+  the top must stay near 25 mV/ns. CSS, 2.5 pF from vsw to sleep, sets that slope. The
+  Miller capacitor alone left vsw at 2.26 V at the first steady-state point, so a kick stage
+  (1.8 pF step on sleep) and a 94 uA iref-referenced pull-down shorten the dead time. An
+  NMOS gate capacitor in place of the cmim Miller capacitor gave a 15 ns rise and 1.51 V.
+- **Slow sleep.** A 1 uA PMOS pull-up took 95 to 115 ns to assert sleep after iref was
+  lost, and Q1 and Q3 reached 1.64 to 1.68 V meanwhile. An 83 kohm rppd pull-up against a
+  sink of iref/2 asserts it in 14 to 21 ns.
+- **Threshold spread.** The PMOS pull-up current spread 2.25 times over corners, so the
+  wake point ran from 6 to 15 uA of iref, where the stages are starved and Q3 reached
+  1.41 V. With the rppd pull-up and hysteresis the wake point is 30 to 42 uA and the sleep
+  point 26 to 37 uA.
 
 ## Operating point of the rf bench
 
