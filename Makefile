@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LAYOUT_CELLS := lna_core band_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout rf bench test signoff pending clean
+.PHONY: all deps netlists layout rf bench test signoff pending datasheet clean
 
 all: rf
 
@@ -53,6 +53,14 @@ signoff: deps netlists layout
 
 pending:
 	@cat signoff/pending
+
+# datasheet from a finished sign-off run, named by LABEL, for example
+# make datasheet LABEL="signoff run of signoff/swelna.toml at revision abc1234"
+RUN ?= build/signoff
+
+datasheet: deps
+	@test -n "$(LABEL)" || { echo "LABEL must name the sign-off run in $(RUN)"; exit 1; }
+	$(PYTHON) -m swelna_rf.datasheet --run $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build

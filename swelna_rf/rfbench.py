@@ -16,6 +16,8 @@ from swelna_rf import measure, trim
 BANDS = {0: 120e9, 1: 140e9}
 CODES = range(8)
 UNTRIMMED = 4
+PICK_TEMP = 27
+PICK_VDD = 2.5
 SP_POINTS = 200
 MATCH_HALF_WIDTH = 2e9
 TRANSISTOR_MARGIN_FROM = 20e9
@@ -29,7 +31,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def bench_circuit(root, header, netlist, vdd):
+def bench_circuit(root, header, netlist, vdd, source="dc 0 ac 1", band_source="{band_level}"):
     return f"""swelna rf bench
 .include {header}
 .include {netlist}
@@ -43,7 +45,7 @@ vsup vsrc 0 {{vsup}}
 rsup vsrc vcc 0.5
 iiref 0 iref 100u
 riref iref 0 500k
-vband bsrc 0 {{band_level}}
+vband bsrc 0 {band_source}
 rband bsrc band 1k
 vtrim0 t0src 0 {{vsup*(code-2*floor(code/2))}}
 vtrim1 t1src 0 {{vsup*(floor(code/2)-2*floor(code/4))}}
@@ -61,7 +63,7 @@ vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 rp2 p2 rfout {{noise_mode > 0.5 ? 1e12 : 1e-3}} noisy=0
 
 * noiseless 50 ohm source and load for .noise, cut off in sp mode
-vns ns 0 dc 0 ac 1
+vns ns 0 {source}
 rns ns rfin {{noise_mode > 0.5 ? 50 : 1e12}} noisy=0
 rnl rfout 0 {{noise_mode > 0.5 ? 50 : 1e12}} noisy=0
 
@@ -82,7 +84,7 @@ rnl rfout 0 {{noise_mode > 0.5 ? 50 : 1e12}} noisy=0
 """
 
 
-def sweep_control(vdd, full):
+def sweep_control(vdd, full, both_centres=False):
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "let Rbase = 50"]
     for band, centre in BANDS.items():
         for code in CODES:
@@ -92,6 +94,8 @@ def sweep_control(vdd, full):
                       "reset"]
             if full:
                 lines.append(f"sp lin {SP_POINTS} 1e9 200e9")
+            elif both_centres:
+                lines.append(f"sp lin 21 {BANDS[0]:.6g} {BANDS[1]:.6g}")
             else:
                 lines.append(f"sp lin 3 {centre - 1e9:.6g} {centre + 1e9:.6g}")
             lines += ["let Rbase = 50", f"wrs2p sp_b{band}_c{code}.s2p"]
@@ -174,24 +178,29 @@ def band_gains(folder):
             for band, centre in BANDS.items()}
 
 
+def is_pick_condition(vdd, temp):
+    """Codes are picked once at 27 C and 2.5 V, at the corner's own process, and held."""
+    return temp == PICK_TEMP and vdd == PICK_VDD
+
+
+def pick_run(root, folder, header, netlist):
+    """Band-centre gains of every code at 27 C and 2.5 V, in the folder's own pick folder."""
+    pick_folder = folder / "pick"
+    pick_folder.mkdir(exist_ok=True)
+    pick_header = pick_folder / "header.spice"
+    pick_header.write_text(header_at(header, PICK_TEMP, PICK_VDD))
+    run_ngspice(pick_folder, "pick.sp",
+                bench_circuit(root, pick_header, netlist, PICK_VDD) + sweep_control(PICK_VDD, full=False))
+    return band_gains(pick_folder)
+
+
 def main():
     root = pathlib.Path.cwd()
     folder, header, netlist, vdd, temp = signoff_environment()
 
-    # codes are picked once at 27 C and 2.5 V, at this corner's process, and held
-    nominal = temp == 27 and vdd == 2.5
     circuit = bench_circuit(root, header, netlist, vdd)
     run_ngspice(folder, "sweep.sp", circuit + sweep_control(vdd, full=True))
-    if nominal:
-        pick_gains = band_gains(folder)
-    else:
-        pick_folder = folder / "pick"
-        pick_folder.mkdir(exist_ok=True)
-        pick_header = pick_folder / "header.spice"
-        pick_header.write_text(header_at(header, 27, 2.5))
-        run_ngspice(pick_folder, "pick.sp",
-                    bench_circuit(root, pick_header, netlist, 2.5) + sweep_control(2.5, full=False))
-        pick_gains = band_gains(pick_folder)
+    pick_gains = band_gains(folder) if is_pick_condition(vdd, temp) else pick_run(root, folder, header, netlist)
     pick = trim.pick_codes(pick_gains[0], pick_gains[1])
 
     networks = {(band, code): measure.read_network(folder / f"sp_b{band}_c{code}.s2p")
