@@ -13,6 +13,7 @@ import shutil
 import string
 import sys
 import tempfile
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -504,6 +505,14 @@ class Datasheet:
                  for summary in summaries.values()]
         self.fields["electrical_table"] = table(
             ["Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Source"], lines)
+
+        # a rounded figure can sit on its limit, so a miss is stated at full precision
+        misses = [f"- {row.name} ({'stretch' if row.stretch else 'binding'}): {value.value:.6g} {row.unit} at "
+                  f"{value.where}, against {limit_text(row).removesuffix(' (stretch)')} {row.unit}"
+                  for row in self.config.rows if row.name in summaries
+                  for value in values if value.row == row.name and margin(row, value.value) < 0]
+        if misses:
+            self.fields["electrical_table"] += "\n\nThese values miss their limit:\n\n" + "\n".join(misses)
         return summaries
 
     def electrical_note(self):
@@ -892,7 +901,7 @@ def draw_gain_code(path, gains, codes, source, where):
     axis.set_ylabel("|S21| at band centre (dB)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"gain against code, {where}", fontsize=7)
+    axis.set_title(textwrap.fill(f"gain against code, {where}", 80), fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -106,6 +106,14 @@ def test_min_typ_max_in_the_table(case, capsys):
     assert peak["conditions"] == "vcc 2.625 V, -40 and 85 C, every corner"
 
 
+def test_misses_listed_at_full_precision(case, capsys):
+    assert generate(case, capsys)[0] == 0
+    text = (case / "doc" / datasheet.DATASHEET).read_text()
+    misses = text.split("These values miss their limit:", 1)[1].split("\n\n")[1].splitlines()
+    assert misses == ["- p1db_low (stretch): -18.59 dBm at typ, against at least -18 dBm",
+                      "- p1db_high (stretch): -18.24 dBm at typ, against at least -18 dBm"]
+
+
 def test_source_column(case, capsys):
     assert generate(case, capsys)[0] == 0
     rows = electrical_rows((case / "doc" / datasheet.DATASHEET).read_text())

@@ -33,16 +33,18 @@ It runs from 2.375 to 2.625 V over -40 to 85 C.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/swelna.toml` of this revision
-(18 minutes on 8 cores within a 21-minute CI run), with lna_core and band_switch extracted from their drawings
+The figures below come from one whole `signoff run` of each configuration at revision
+24174f9 (swelna 19.7 minutes, lna_core 1.9 minutes and band_switch 12 s on 8 cores), with
+lna_core and band_switch extracted from their drawings
 (capacitance only; the strap inductances are the budgets of `spice/budgets.spice`) and
 band_driver and bias_trim simulated as schematics. signoff's own table therefore labels
 every row "met on the schematic", although each transistor row runs on the extracted core.
 Corners are typ (tt, 2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C), slow_cold (ss, 2.375 V,
 -40 C) and fast_cold (ff, 2.625 V, -40 C), with ten mismatch samples at typ. Gain is taken
 after trim, with codes picked at 27 C and 2.5 V at each process corner and held; untrimmed
-means code 4 in both bands. The verdict is SIGNOFF OPEN, with only the rows of the model
-open as `signoff/pending` lists.
+means code 4 in both bands. All three configurations end in SIGNOFF PASS. The stretch rows
+of input P1dB miss at fast_cold, and `signoff/pending` lists that miss beside the
+inductance that Magic does not extract.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -62,8 +64,10 @@ open as `signoff/pending` lists.
 | Vce, steady state at 2.625 V | at most 1.4 V | 1.373 V | slow_hot corner at -40 C | extracted core |
 | Vce, vcc first, iref absent | at most 1.4 V | 0.206 V | fast_cold corner at 85 C | extracted core |
 | Vce, any time, both power-up orders | at most 1.4 V | 1.379 V | slow_hot corner at -40 C | extracted core |
-| model against transistors | at most 0.5 dB | not measured | | model not built |
-| input P1dB (stretch) | at least -18 dBm | not measured | | model not built |
+| model against transistors | at most 0.5 dB | 0.12 dB | typ | model against extracted core |
+| input P1dB at 120 GHz (stretch) | at least -18 dBm | -18.0013 dBm, missed | fast_cold | model |
+| input P1dB at 140 GHz (stretch) | at least -18 dBm | -18.37 dBm, missed | fast_cold | model |
+| iref wake point | at most 90 uA | 42.5 uA | fast_cold | bias_trim schematic |
 | untrimmed balance (stretch) | at most 1.5 dB | 0.78 dB | typ | extracted core |
 
 | Corner | Codes (120, 140 GHz) | Gain after trim (dB) | Gain at code 4 (dB) | NF (dB) | Worst S11 (dB) | Least mu above 20 GHz |
@@ -76,9 +80,40 @@ open as `signoff/pending` lists.
 The least mu' from 20 to 200 GHz is 1.014 at every corner, at 20 GHz, where the input
 blocking capacitor reflects nearly all of the power; the review's target of 1.05 there is
 not met. Supply power at code 7 reads 56.8 mW with iref at 90 uA and 65.6 mW at 110 uA
-(typ), so iref must stay within +9% for the 65 mW figure. `doc/swelna_curves.png` shows
-|S21|, |S11| and the noise figure against frequency at typ at the picked codes
-(`python3 -m swelna_rf.plots`, from the rf bench's run folder).
+(typ), so iref must stay within +9% for the 65 mW figure. `doc/datasheet_curves.png` shows
+|S21|, |S11| and the noise figure against frequency at typ at the picked codes.
+
+## Real-number model
+
+`model/swelna_model.sv` is a real-number SystemVerilog model with the pins rfin and rfout
+(real), band and trim[2:0]. Gain follows gain_db = gain_max_db + 40 log10((4 + code) /
+(4 + code + knee_code)) in each band, a tanh limiter sets the compression, a Gaussian
+source of fixed seed adds the noise of the band's noise figure, and a first-order band state
+with its detune at the other centre gives the settling after a band step. The model bench
+(`python3 -m swelna_rf.modelbench`, bench model) fits every parameter at each corner from
+short runs of the extracted core, runs the model in Icarus Verilog through
+`model/swelna_model_bench.sv`, and compares it with the transistors at the picked codes,
+where the gain law was not fitted unless a picked code is 0 or 7.
+
+| Corner | Codes | Model against transistors, 120 / 140 GHz (dB) | Worst over codes 1 to 6 (dB) | Input P1dB, 120 / 140 GHz (dBm) | Settling after a band step, rise / fall (ns) |
+|---|---|---|---|---|---|
+| typ | 5, 6 | 0.12 / 0.08 | 0.27 | -16.9 / -16.0 | 2.46 / 5.44 |
+| slow_hot | 6, 7 | 0.09 / 0.00 | 0.33 | -11.4 / -10.6 | 2.97 / 5.66 |
+| slow_cold | 6, 7 | 0.05 / 0.00 | 0.18 | -15.2 / -14.7 | 2.73 / 4.86 |
+| fast_cold | 7, 6 | 0.01 / 0.05 | 0.17 | -18.0 / -18.4 | 1.91 / 4.67 |
+
+Settling is the model's time to stay within 0.1 dB of the final gain with the code stepped
+between the picked codes at the band edge. The circuit fault `trim1_gate_label` (the trim1
+switch left on the trim0 gate label) moves the model against the transistors to 1.19 dB at
+typ, which fails its row.
+
+## Datasheet
+
+`doc/datasheet.md` is the reference for the user of the IP. `swelna_rf/datasheet.py`
+generates it, with its plots `doc/datasheet_*.png`, from the prose in
+`doc/datasheet_template.md` and the files of a finished sign-off run: after `make signoff`,
+`make datasheet LABEL="..."`, where LABEL names that run. Every figure in it is marked model,
+schematic or extracted.
 
 ## Drawn cells
 
@@ -105,7 +140,7 @@ slow_hot). Magic extracts no inductance, so each drawing lists its straps and re
 
 ## Set-up and use
 
-The project needs ngspice 45, xschem, GNU make, Python 3.11 with pip, the IHP SG13G2 PDK
+The project needs ngspice 45, xschem, Magic, Icarus Verilog, GNU make, Python 3.11 with pip, the IHP SG13G2 PDK
 under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which is installed on the
 project's machines and judges every figure against the specification. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in
@@ -168,7 +203,8 @@ over supply and temperature:
 | `layout/` | Magic scripts of lna_core and band_switch, the kit-cell generator, the strap estimate and the layout picture |
 | `spice/` | the lumped line tline, the top level swelna with its networks, and the inductance budgets |
 | `benches/` | ngspice benches switch, power and headroom, and the design benches mag and bias |
-| `swelna_rf/` | measurement, trim pick, circles, the rf and stages command benches, charts and curves (numpy, scikit-rf, matplotlib) |
-| `tests/` | unit tests of the measurement, trim, circle and strap code; planted faults in `tests/faults/` |
+| `model/` | the real-number model and its Icarus testbench |
+| `swelna_rf/` | measurement, trim pick, circles, the rf, stages and model command benches, the model fits and runner, charts, curves and the datasheet generator (numpy, scikit-rf, matplotlib) |
+| `tests/` | unit tests of the measurement, trim, circle, strap, model, fit and datasheet code; planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, design notes and the plots |
+| `doc/` | datasheet, its template and plots, design review table, design notes and the layout and chart plots |

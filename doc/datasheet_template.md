@@ -124,12 +124,13 @@ ${switch}
 
 ## Real-number model
 
-A real-number SystemVerilog model of swelna carries the signals at rfin and rfout as real
-voltages, sampled at each model time step, for a tone at the band centre. rfin is the incident wave of a matched 50-ohm source,
-and rfout is the voltage across a 50-ohm load, so the small-signal |S21| is rfout/rfin. A
-sine of amplitude a at rfin carries a^2/(2 R0) of power, with R0 = 50 ohm. The model covers
-the band state, the trim code, the gain, added noise, soft-limit compression and the
-settling of the band switch.
+A real-number SystemVerilog model of swelna (model/swelna_model.sv) carries the signals at
+rfin and rfout as real voltages, sampled at each model time step of 250 fs, for a signal at
+the centre of the selected band. rfin is the incident wave of a matched 50-ohm source, and
+rfout is the voltage across a 50-ohm load, so the small-signal |S21| is rfout/rfin. A sine
+of amplitude a at rfin carries a^2/(2 R0) of power, with R0 = 50 ohm. The model covers the
+band state, the trim code, the gain, added noise, soft-limit compression and the settling
+of the band switch. Its pins are those of swelna except iref, vcc and gnd.
 
 ```
 law(code) = gain_max_db + 40 log10((4 + code) / (4 + code + knee_code))

@@ -249,3 +249,69 @@ slow_hot. One budget at a time at 5 pH, slow_hot, code 7 (120 / 140 GHz): the sw
 11.97 dB, fret2 12.71 / 11.93 dB, dret1 13.03 / 12.74 dB, dret2 13.22 / 12.84 dB. The
 switch strap and the stub vias of L9 and L11 are therefore the budgets that the drawing of
 the lines must hold: at 5 pH on either, the 120 GHz gain at slow_hot falls to about 10 dB.
+
+## Real-number model
+
+The model bench (`make bench BENCH=model CORNER=...`) takes the model's parameters at each
+corner from the extracted core and compares the model with the transistors at the picked
+codes. Its figures are in the README and the datasheet.
+
+**Failure.** The plan's gain law, gain in dB linear in the code through codes 0 and 7,
+missed the extracted core at typ by 1.1 dB at code 5 and 1.7 dB at code 3, in both bands
+(S-parameter files of the rf bench in the sign-off run before the model).
+**Cause.** Stage current is proportional to 4 + code, and the gain of each stage saturates
+with current roughly as gm/(1 + gm Rx), so the gain in dB is concave in the code.
+**Fix.** gain_db = gain_max_db + 40 log10((4 + code)/(4 + code + knee_code)), with both
+parameters of each band fitted exactly at codes 0 and 7. Over the same files it predicts
+codes 1 to 6 within 0.33 dB at every corner and within 0.44 dB at the worst of the ten
+mismatch samples.
+
+**Failure.** With the model's own noise on, a single model instance had to average long
+windows to read a tone (7.4 s a run) and still read the 0.1 dB settling point late (1.94 ns
+against 1.59 ns for the first-order answer, model test parameters).
+**Fix.** The model testbench runs a second instance with the same seed and no input and
+subtracts its output from the tone, so the random part of the noise cancels while its
+effect through the limiter stays. The noise figure is read from the first instance alone.
+A run takes about 2.2 s. Icarus does not connect an element of a real array to an output
+port inside a generate loop, so both instances are written out.
+
+**Failure.** A -30 dBm tone read the model's gain 0.06 to 0.08 dB under the gain law with a
+vsat of 0.6 V, because the limiter already compresses there. The tone is at -40 dBm.
+
+**Failure.** The first model moved the gain after a band step only between the gains of
+the two band centres at the picked codes, which the trim balances, so the settling time at
+slow_cold read 0 ns.
+**Cause.** The model is flat in frequency, while the signal sits at the newly selected
+centre and the tuning lags the band pin.
+**Fix.** Each tuning has a detune_db, its loss at the other band's centre, taken from |S21|
+at both centres at the code picked for the other band. At slow_cold the detunes are
+17.2 dB (120 GHz tuning at 140 GHz) and 5.3 dB, and the model settles within 0.1 dB in
+2.73 ns after a step to 140 GHz and 4.86 ns after a step back (`signoff sim` of the model
+bench at slow_cold).
+
+**Kit model in saturation.** The on-state switch devices saturate, where the npn13G2 card's
+qco = 1e-18 misbehaves in ngspice. A transient cannot take its first time step from an
+operating point with the switch saturated, so the 140 GHz compression transient starts in
+band 0 and steps the band pin at once. The switch base settles at a voltage that depends
+on the time step (0.928 V at 0.2 ps, 0.950 V at 0.5 ps, 0.963 V at 2 ps, against 0.969 V
+at the operating point, typ), and a pwl corner of the band pin while the switch is
+saturated leaves a false dip of 1.2 to 1.6 dB in the tone, so the settling transient uses
+tanh band edges. At slow_hot the transient's gain reads 12.11 dB at a 0.2 ps step and
+12.26 dB at 0.1 ps against 12.32 dB from the S-parameters, while the compression ratio
+moves 0.01 dB, so only the ratio of large-drive to small-drive gain is used. Scratch runs
+at typ outside the sign-off, on a copy of the card with qco = 0, put the switch base at
+0.969 V at every step and read tau_fall 1.48 ns against 1.23 ns with the kit's card, with
+tau_rise unchanged. The kit's card is used as it is, so tau_fall may be about 17% short.
+
+**Drive level.** No single drive compresses the amplifier by 0.5 to 2 dB at every corner,
+because its gain spans 12 to 25 dB. At -15 dBm the transistors compress by 0.39 dB
+(slow_hot, 140 GHz) to 1.98 dB (fast_cold, 140 GHz). The vsat fit refuses a compression
+under 0.1 dB, where the 0.01 dB accuracy of a transient fundamental would move vsat by more
+than 5%.
+
+**P1dB at fast_cold.** The stretch rows miss at fast_cold alone: -18.00 dBm at 120 GHz and
+-18.37 dBm at 140 GHz. The 27 C pick holds codes 7 and 6 there, where the gain is 25.2 and
+25.4 dB, so an output P1dB of about 6 dBm leaves the input P1dB at the limit. The trim
+procedure keeps the balanced pair of highest gain, so a fast part runs near its highest
+gain. A procedure that stops at a gain target would trade that gain for P1dB; it is not
+built.
