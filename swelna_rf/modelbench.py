@@ -19,7 +19,7 @@ import numpy as np
 from swelna_rf import measure, modelfit, trim
 from swelna_rf.modelsim import ModelError, ModelParameters, run_model
 from swelna_rf.rfbench import (BANDS, CODES, BenchError, band_gains, bench_circuit, is_pick_condition, pick_run,
-                               read_noise, run_ngspice, signoff_environment, sweep_control)
+                               read_columns, read_noise, run_ngspice, signoff_environment, sweep_control)
 
 BAND_NAMES = {0: "low", 1: "high"}
 R0 = 50.0
@@ -72,23 +72,6 @@ def run_seed():
         return int(text)
     except ValueError:
         raise BenchError(f"SIGNOFF_SEED is not a whole number ({text!r})") from None
-
-
-def read_columns(path, columns):
-    """Columns of a wrdata file with its vector names, refusing a short, ragged or non-numeric one."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"no simulation output {path.name}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or len(lines[0]) != columns:
-        raise BenchError(f"cannot read {path.name}: expected a header and rows of {columns} columns")
-    try:
-        data = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError:
-        raise BenchError(f"cannot read {path.name}: a value is not a number") from None
-    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise BenchError(f"cannot read {path.name}: ragged or non-finite rows")
-    return data.T
 
 
 def worst(values):

@@ -11,6 +11,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from swelna_rf import measure, trim
 
 BANDS = {0: 120e9, 1: 140e9}
@@ -146,17 +148,30 @@ def header_at(header, temp, vdd):
     return text
 
 
+def read_columns(path, columns, rows=None):
+    """Columns of a wrdata file with its vector names, exactly rows long if given, else two rows or more;
+    a missing, short, ragged or non-numeric file is refused."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no simulation output {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    count = len(lines) - 1
+    if not lines or len(lines[0]) != columns or (count != rows if rows is not None else count < 2):
+        raise BenchError(f"cannot read {path.name}: expected a header and {rows or 'two or more'} rows "
+                         f"of {columns} columns")
+    try:
+        data = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"cannot read {path.name}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise BenchError(f"cannot read {path.name}: ragged or non-finite rows")
+    return data.T
+
+
 def read_noise_sweep(path, points):
     """(frequency, input-referred noise) rows that wrdata wrote, exactly as many as asked for."""
-    if not path.exists():
-        raise BenchError(f"no noise output {path.name}")
-    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
-    if len(rows) != points or any(len(row) != 2 for row in rows):
-        raise BenchError(f"cannot read {path.name}")
-    try:
-        return [(float(frequency), float(value)) for frequency, value in rows]
-    except ValueError:
-        raise BenchError(f"cannot read {path.name}") from None
+    frequency, value = read_columns(path, 2, rows=points)
+    return list(zip(frequency.tolist(), value.tolist()))
 
 
 def read_noise(path):

@@ -219,8 +219,7 @@ def test_worst_takes_the_larger_in_either_order():
 
 
 def test_read_columns_refuses_missing_and_garbled_files(generated):
-    from swelna_rf.modelbench import read_columns
-    from swelna_rf.rfbench import BenchError
+    from swelna_rf.rfbench import BenchError, read_columns, read_noise
 
     good = generated / "tran_good.txt"
     good.write_text(" time v(rfout)\n 0 0\n 1e-12 0.5\n 2e-12 -0.5\n")
@@ -237,3 +236,10 @@ def test_read_columns_refuses_missing_and_garbled_files(generated):
         path.write_text(text)
         with pytest.raises(BenchError):
             read_columns(path, 2)
+
+    # a noise point is one row, and two rows where one is asked for is refused
+    single = generated / "noise_single.txt"
+    single.write_text(" frequency inoise_spectrum\n 1.2e11 3.5e-09\n")
+    assert read_noise(single) == pytest.approx(3.5e-9)
+    with pytest.raises(BenchError):
+        read_noise(good)
