@@ -25,10 +25,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# each drawing script runs in its own folder and leaves CELL.gds and its .mag files there
-# every strap estimate must stay within its budget in spice/budgets.spice
+# each drawing script runs in its own folder and leaves CELL.gds, its .mag files, straps.txt
+# and density.txt there; every strap estimate must stay within its budget in spice/budgets.spice,
+# and every DC path within the current-density limits of the kit
 layout: $(LAYOUT_CELLS:%=build/layout/%/done)
 	$(PYTHON) layout/straps.py
+	$(PYTHON_EXE) layout/density.py
 
 build/layout/%/done: layout/%.tcl layout/drawing.tcl layout/kit_cells.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }

@@ -4,6 +4,24 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 source $root/layout/drawing.tcl
 
+# DC currents in mA for the density table, 5% over a schematic run at fast_cold,
+# 2.625 V, code 7, iref 110 uA and band 1: stage 1 8.01, stage 2 10.62, mirrors
+# 1.48 and 0.96, dividers 0.72 and 1.29 mA
+set stage1 8.4
+set stage2 11.2
+set mirror1 1.6
+set mirror2 1.0
+set divider1 0.8
+set divider2 1.4
+set supply [expr {$stage1 + $stage2 + $divider1 + $divider2}]
+set feed_left [expr {$stage1 + $divider1 + $divider2}]
+set crossings {}
+
+# one line of the density table: a cut line across a metal, or a box of cuts
+proc crossing {name current layer x1 y1 x2 y2 {pieces 1}} {
+    lappend ::crossings [list $name $current $layer $x1 $y1 $x2 $y2 $pieces]
+}
+
 # via stack filling a rectangle
 # Metal1 to Metal5 overhang the cuts by 0.1 um, TopMetal1 and TopMetal2 by
 # 0.5 um (TV1.d, TV2.c).
@@ -113,7 +131,7 @@ device lna_core_rl RL1 48.0 0.5 270
 mim CT1 14.15 29.6 [expr {$upper - 14.49}]
 mim CL1 44.7 0.5 31.0
 mim CF1 36.5 48.0 31.0
-device lna_core_rf1 RF1 51.0 70.0
+device lna_core_rf1 RF1 51.0 70.8
 
 # stage 2
 # ct2a and ct2b sit over the cascode pair, each next to one end of the q4 base
@@ -158,6 +176,8 @@ foreach {left right} {15.075 24.325 63.075 81.575} {
     rect via1 [expr {$left + 0.2}] [expr {$upper - 4.21}] [expr {$right - 0.2}] [expr {$upper - 3.51}]
     rect metal2 $left [expr {$upper - 4.31}] $right [expr {$upper - 0.71}]
 }
+crossing c1_via1 $stage1 via1 14.5 [expr {$upper - 4.5}] 25.0 [expr {$upper - 3.3}]
+crossing c3_via1 $stage2 via1 62.5 [expr {$upper - 4.5}] 82.0 [expr {$upper - 3.3}]
 
 # base bars of q2 and q4, out to the stacks at their ends
 
@@ -177,13 +197,17 @@ foreach {left right} {15.075 24.325} {
     rect via6 [expr {$left + 0.025}] 11.04 [expr {$right - 0.025}] 12.94
     rect metal7 [expr {$left - 0.475}] 10.54 [expr {$right + 0.475}] 13.44
 }
-rect metal7 0 10.54 15.0 13.44
+rect metal7 20.3 0 24.8 10.6
+crossing e1_line $stage1 metal7 19.0 5.0 26.0 5.0
+foreach cut {via2 via3 via4 via5} {
+    crossing q1_emitter_$cut $stage1 $cut 14.5 11.0 25.0 13.0
+}
 
-# in1 riser and line to the left edge
+# in1 riser and line to the bottom edge
 
 rect metal1 16.5 5.6 17.1 10.98
 riser 16.8 5.6 1 7
-rect metal7 0 4.6 18.25 6.6
+rect metal7 15.35 0 18.25 7.05
 rect metal1 16.8 6.35 19.48 6.65
 
 # e2 plate down to a pad beside the ground rail
@@ -191,6 +215,7 @@ rect metal1 16.8 6.35 19.48 6.65
 rect metal2 63.075 7.9 81.575 12.77
 rect via1 63.3 8.1 81.35 8.75
 rect metal1 63.05 7.95 81.6 8.9
+crossing e2_via1 $stage2 via1 62.5 7.8 82.0 9.0
 
 # in2 riser
 
@@ -198,16 +223,55 @@ rect metal1 58.5 10.74 63.1 10.98
 riser 58.5 10.86 1 7
 rect metal1 55.42 10.405 58.5 10.705
 
-# out1 and out2 risers and lines to the channels
-# Metal2 along the collector would sit 0.25 um from the emitter strip over
-# its whole length, so the stack takes the strip at its end.
+# out1 and out2, the whole collector current
+# Each collector strip grows over the substrate ring into a Metal1 plate with a
+# Via1 array along its length. Metal2 stays 1 um clear of the emitter strip.
+# out1 rises straight to TopMetal2. Over q4 Metal5 is taken by the ct2a and
+# dret2 plates, so out2 runs east on Metal2 to Metal4 and rises past the end.
 
-rect metal1 23.9 [expr {$upper + 1.02}] 24.7 [expr {$upper + 3.3}]
-riser 24.3 [expr {$upper + 3.3}] 1 7
-rect metal7 22.85 [expr {$upper + 2.3}] 46.5 [expr {$upper + 4.3}]
-rect metal1 81.2 [expr {$upper + 1.02}] 82.0 [expr {$upper + 3.3}]
-riser 81.6 [expr {$upper + 3.3}] 1 7
-rect metal7 80.15 [expr {$upper + 2.3}] 101.5 [expr {$upper + 4.3}]
+set collector_low [expr {$upper + 1.02}]
+set collector_top [expr {$upper + 3.5}]
+set rise_low [expr {$upper + 2.4}]
+set rise_top [expr {$upper + 3.4}]
+rect metal1 15.075 $collector_low 24.325 $collector_top
+stack 15.175 $rise_low 24.225 $rise_top 1 5
+rect via5 15.175 $rise_low 24.225 $rise_top
+rect metal6 14.75 [expr {$upper + 1.9}] 24.65 [expr {$upper + 4.0}]
+rect via6 15.075 [expr {$upper + 2.0}] 24.325 [expr {$upper + 3.9}]
+rect metal7 14.575 [expr {$upper + 1.8}] 46.5 [expr {$upper + 4.3}]
+crossing q2_collector $stage1 metal1 14.0 [expr {$collector_low + 0.6}] 26.0 [expr {$collector_low + 0.6}]
+foreach cut {via1 via2 via3 via4 via5 via6} {
+    crossing q2_$cut $stage1 $cut 14.5 [expr {$rise_low - 0.5}] 25.0 [expr {$rise_top + 0.5}]
+}
+crossing out1_line $stage1 metal7 40.0 [expr {$upper + 1.0}] 40.0 [expr {$upper + 5.0}]
+
+set plate_top [expr {$upper + 4.5}]
+rect metal1 63.075 $collector_low 81.575 [expr {$upper + 4.6}]
+foreach cut {via1 via2 via3} {
+    rect $cut 63.175 $rise_low 81.475 [expr {$upper + 4.4}]
+}
+foreach metal {metal2 metal3 metal4} {
+    rect $metal 63.075 [expr {$rise_low - 0.1}] 86.6 [expr {$plate_top}]
+}
+set column_top [expr {$upper + 5.2}]
+stack 82.0 $rise_low 89.9 [expr {$column_top - 0.1}] 2 5
+rect metal5 81.1 [expr {$rise_low - 0.1}] 87.0 $column_top
+rect via5 81.2 $rise_low 86.9 [expr {$column_top - 0.1}]
+rect metal6 80.75 [expr {$rise_low - 0.45}] 87.35 [expr {$column_top + 0.45}]
+rect via6 80.9 [expr {$rise_low - 0.3}] 87.2 [expr {$column_top + 0.2}]
+rect metal7 80.3 [expr {$rise_low - 0.8}] 101.5 [expr {$column_top + 0.8}]
+crossing q4_collector $stage2 metal1 62.9 [expr {$collector_low + 0.6}] 82.2 [expr {$collector_low + 0.6}]
+crossing q4_via1 $stage2 via1 62.5 [expr {$rise_low - 0.5}] 82.0 [expr {$plate_top + 0.5}]
+foreach metal {metal2 metal3 metal4} {
+    crossing q4_$metal [expr {$stage2 / 3.0}] $metal 81.8 [expr {$rise_low - 0.5}] 81.8 [expr {$plate_top + 0.5}]
+}
+foreach cut {via2 via3} {
+    crossing q4_$cut $stage2 $cut 62.5 [expr {$rise_low - 0.5}] 90.5 [expr {$column_top + 0.5}]
+}
+foreach cut {via4 via5 via6} {
+    crossing q4_$cut $stage2 $cut 80.5 [expr {$rise_low - 0.5}] 90.5 [expr {$column_top + 0.5}]
+}
+crossing out2_line $stage2 metal7 95.0 [expr {$upper + 1.0}] 95.0 [expr {$upper + 7.0}]
 
 # casc1 into ct1 and cl1
 # The e1 and out1 TopMetal1 pads leave only a short TopVia1 row right above the
@@ -223,6 +287,7 @@ rect metal6 30.0 [expr {$upper - 0.6}] 35.0 32.5
 # casc1 divider
 
 rect metal1 25.705 26.62 27.47 28.58
+crossing casc1_divider $divider1 metal1 26.5 26.0 26.5 29.0
 stack 26.1 27.1 27.1 28.1 1 6
 rect metal6 25.6 26.6 31.0 28.6
 
@@ -238,13 +303,14 @@ rect metal6 56.8 14.0 60.4 24.7
 rect metal6 69.4 14.5 71.4 19.1
 stack 81.95 8.1 83.6 18.8 1 4
 stack 81.95 9.1 83.6 18.8 4 6
-rect metal6 80.5 8.6 90.0 19.3
-rect metal6 87.0 19.3 90.0 32.5
+rect metal6 80.5 8.6 92.0 19.3
+rect metal6 89.0 19.3 92.0 32.5
 
 # casc2 divider, on Metal1 from the left base strip end
 
 rect metal1 61.2 [expr {$upper - 0.54}] 61.8 29.78
-rect metal1 61.2 24.62 62.37 29.78
+rect metal1 60.6 24.3 62.37 29.78
+crossing casc2_divider $divider2 metal1 60.0 27.0 62.5 27.0
 
 # dret1 pad at the fed edge of ct1, and rl1
 
@@ -279,15 +345,27 @@ rect metal5 96.7 29.75 116.3 31.5
 
 # feed1 and the fret1 pad below it
 
-stack 50.0 33.0 52.0 35.0 6 7
-rect metal1 50.8 69.57 51.1 69.87
-stack 49.8 69.1 50.8 70.1 1 6
-rect metal6 49.3 67.0 51.3 70.6
+# RF1's head carries the whole stage current, so a via row runs along its
+# width up to the TopMetal1 top plate of CF1. RF1 stands 0.8 um clear of CF1 so
+# that the row's Metal5 keeps 0.6 um from the CF1 bottom plate (M5.f).
+
+stack 48.5 32.0 54.5 36.0 6 7
+rect metal1 51.02 69.3 66.98 70.67
+stack 51.2 69.4 66.8 70.4 1 5
+rect via5 51.2 69.4 66.8 70.4
+rect metal6 50.7 66.5 67.3 70.9
 rect metal5 48.0 29.2 53.0 31.0
+crossing rf1_feed_contact $stage1 contact 50.5 70.3 67.5 70.75
+crossing rf1_feed_metal1 $stage1 metal1 50.5 70.45 67.5 70.45
+foreach cut {via1 via2 via3 via4 via5} {
+    crossing rf1_feed_$cut $stage1 $cut 50.5 69.2 67.5 70.6
+}
+crossing feed1_topvia2 $stage1 via6 48.0 31.5 55.0 36.5
 
 # feed2, the fret2 pad beside it and the rd2 branch
 
-stack 105.3 5.5 107.3 7.5 6 7
+stack 104.3 4.0 110.3 8.5 6 7
+crossing feed2_topvia2 $stage2 via6 103.8 3.5 110.8 9.0
 rect metal5 101.5 4.5 104.0 8.5
 rect metal6 124.0 4.0 134.5 8.0
 rect metal1 104.52 21.1 124.48 22.47
@@ -305,9 +383,17 @@ foreach metal {metal2 metal3 metal4} {
     rect $metal 104.9 23.6 124.1 24.1
 }
 rect metal5 104.9 23.6 133.2 24.9
-rect metal1 169.9 55.57 171.1 55.87
-stack 170.6 55.2 171.6 56.2 1 6
-rect metal6 170.1 52.0 172.1 56.7
+
+# RF2's feed head, a via row along its width up to the CD2 top plate
+rect metal1 140.02 54.6 169.98 55.87
+stack 140.2 54.7 169.8 55.5 1 5
+rect via5 140.2 54.7 169.8 55.5
+rect metal6 139.8 51.8 170.2 55.9
+crossing rf2_feed_contact $stage2 contact 139.5 55.55 170.5 55.9
+crossing rf2_feed_metal1 $stage2 metal1 139.5 55.55 170.5 55.55
+foreach cut {via1 via2 via3 via4 via5} {
+    crossing rf2_feed_$cut $stage2 $cut 139.5 54.3 170.5 55.9
+}
 
 # mirror 1 and ibias1
 
@@ -324,6 +410,27 @@ stack 2.2 78.3 3.2 79.3 3 6
 rect metal6 1.7 77.8 4.7 81.5
 rect metal3 0 40.0 3.0 41.0
 
+# qm1 collector and emitter carry the whole reference
+# The emitter reaches the ground spine through a via array and a Metal4 bar,
+# well under q1's emitter resistance scaled by the mirror ratio.
+
+rect metal1 7.375 13.01 9.225 14.7
+stack 7.475 13.6 9.125 14.5 1 3
+rect metal3 1.8 13.5 9.225 14.6
+rect metal3 1.8 13.5 3.0 41.0
+stack 7.475 11.315 9.125 12.67 2 4
+rect metal4 0 11.215 9.225 12.77
+crossing ibias1_pin $mirror1 metal3 1.0 39.5 1.0 41.5
+crossing ibias1_line $mirror1 metal3 0.5 30.0 3.5 30.0
+crossing qm1_collector_metal3 $mirror1 metal3 5.0 13.0 5.0 15.0
+foreach cut {via1 via2} {
+    crossing qm1_collector_$cut $mirror1 $cut 7.0 13.3 9.6 14.8
+}
+foreach cut {via2 via3} {
+    crossing qm1_emitter_$cut $mirror1 $cut 7.0 11.0 9.6 13.0
+}
+crossing qm1_ground_bar $mirror1 metal4 4.0 10.5 4.0 13.0
+
 # mirror 2 and ibias2
 
 rect metal1 55.42 7.3 55.88 8.47
@@ -334,6 +441,20 @@ cut 65.22 2.15 1 3
 rect metal3 55.35 1.4 93.7 2.0
 rect metal1 89.2 13.01 93.65 13.25
 cut 93.4 13.13 1 3
+rect metal1 87.425 13.01 89.275 14.7
+stack 87.525 13.6 89.175 14.5 1 3
+rect metal3 87.425 13.5 93.7 14.6
+stack 87.525 11.315 89.175 12.67 2 4
+rect metal4 87.425 7.0 91.3 12.77
+crossing ibias2_line $mirror2 metal3 92.5 30.0 94.5 30.0
+crossing qm2_collector_metal3 $mirror2 metal3 91.0 13.0 91.0 15.0
+foreach cut {via1 via2} {
+    crossing qm2_collector_$cut $mirror2 $cut 87.0 13.3 89.6 14.8
+}
+foreach cut {via2 via3} {
+    crossing qm2_emitter_$cut $mirror2 $cut 87.0 11.0 89.6 13.0
+}
+crossing qm2_ground_bar $mirror2 metal4 90.0 6.0 92.0 6.0
 rect metal3 93.1 0 93.7 78.6
 rect metal3 93.1 78.0 141.0 78.6
 stack 140.0 78.0 141.0 79.0 3 6
@@ -344,22 +465,52 @@ rect metal2 84.87 4.0 85.37 11.0
 cut 85.12 10.75 1 2
 rect metal1 84.87 10.5 87.4 10.98
 
-# vsw on Metal3
+# vsw, the stage supply
+# Stage 1 and both dividers draw from a Metal3 plate that the TopMetal1 top
+# plate of CSW feeds from the drain plate of MSW. Stage 2 draws down a Metal3
+# bus along the east edge. Each rppd head takes its current through a via row
+# along its width.
 
-rect metal1 33.43 26.62 33.73 29.45
-cut 33.6 29.2 1 3
-rect metal3 33.3 28.9 33.9 78.5
-rect metal1 65.69 28.6 67.8 29.78
-cut 67.55 29.0 1 3
-rect metal1 66.9 70.785 67.8 71.085
-cut 67.55 70.935 1 3
-rect metal3 67.3 28.7 67.9 78.5
-rect metal3 33.3 77.5 92.0 78.5
-rect metal3 39.0 77.5 40.0 137.0
-rect metal1 169.98 56.9 170.6 57.2
-cut 170.6 57.3 1 3
-rect metal3 170.35 57.05 178.6 57.55
-rect metal3 178.0 57.05 178.6 137.0
+rect metal1 33.43 26.62 34.55 28.58
+stack 33.75 26.72 34.45 28.48 1 3
+rect metal3 33.3 26.62 34.55 72.0
+crossing rt1_via1 $divider1 via1 33.5 26.5 34.7 28.7
+crossing rt1_via2 $divider1 via2 33.5 26.5 34.7 28.7
+crossing rt1_line $divider1 metal3 33.0 50.0 35.5 50.0
+
+rect metal1 65.69 27.82 68.2 29.78
+stack 66.4 27.92 67.9 29.68 1 3
+rect metal3 66.3 27.82 68.0 29.78
+rect metal3 67.5 27.82 69.2 72.5
+crossing rt2_via1 $divider2 via1 66.2 27.7 68.1 29.9
+crossing rt2_via2 $divider2 via2 66.2 27.7 68.1 29.9
+crossing rt2_line $divider2 metal3 67.0 50.0 70.0 50.0
+
+rect metal1 51.02 71.585 66.98 73.3
+stack 51.2 72.1 66.8 73.1 1 3
+rect metal3 33.3 72.0 69.2 78.5
+crossing rf1_vsw_contact $stage1 contact 50.5 71.6 67.5 71.9
+crossing rf1_vsw_metal1 $stage1 metal1 50.5 71.95 67.5 71.95
+crossing rf1_vsw_via1 $stage1 via1 50.5 71.8 67.5 73.5
+crossing rf1_vsw_via2 $stage1 via2 50.5 71.8 67.5 73.5
+
+stack 51.0 77.0 67.0 78.3 3 5
+rect via5 51.0 77.0 67.0 78.3
+rect metal6 50.6 76.6 67.4 82.0
+foreach cut {via3 via4 via5} {
+    crossing csw_low_$cut $feed_left $cut 50.5 76.5 67.5 78.8
+}
+
+rect metal1 140.02 56.9 169.98 58.3
+stack 140.2 57.4 169.8 58.2 1 3
+rect metal3 140.1 57.3 184.0 63.5
+rect metal3 177.0 57.3 184.0 140.65
+crossing rf2_vsw_contact $stage2 contact 139.5 56.9 170.5 57.2
+crossing rf2_vsw_metal1 $stage2 metal1 139.5 57.25 170.5 57.25
+crossing rf2_vsw_via1 $stage2 via1 139.5 56.8 170.5 58.4
+crossing rf2_vsw_via2 $stage2 via2 139.5 56.8 170.5 58.4
+crossing vsw_east_bus $stage2 metal3 176.0 100.0 185.0 100.0
+crossing vsw_east_head $stage2 metal3 172.0 56.0 172.0 64.0
 
 # switch
 # Drain fingers reach the vsw plate on the lower half, source fingers the vcc
@@ -373,7 +524,15 @@ for {set finger 0} {$finger <= 200} {incr finger} {
         rect via2 [expr {$x - 0.1}] [expr {$switch_y + 0.5}] [expr {$x + 0.1}] [expr {$switch_y + 4.6}]
     }
 }
-rect metal3 [expr {$switch_x - 84.0}] [expr {$switch_y - 4.6}] 178.6 [expr {$switch_y - 0.35}]
+rect metal3 [expr {$switch_x - 84.0}] [expr {$switch_y - 4.6}] 184.0 [expr {$switch_y - 0.35}]
+rect via3 [expr {$switch_x - 72.8}] [expr {$switch_y - 4.3}] 183.8 [expr {$switch_y - 0.65}]
+rect metal4 [expr {$switch_x - 73.0}] [expr {$switch_y - 4.4}] 184.0 [expr {$switch_y - 0.55}]
+crossing msw_drain_via2 $supply via2 [expr {$switch_x - 85}] [expr {$switch_y - 4.7}] [expr {$switch_x + 85}] [expr {$switch_y - 0.4}]
+crossing msw_source_via2 $supply via2 [expr {$switch_x - 85}] [expr {$switch_y + 0.4}] [expr {$switch_x + 85}] [expr {$switch_y + 5.0}]
+crossing msw_source_plate [expr {$supply / 2}] metal3 [expr {$switch_x - 9}] [expr {$switch_y + 0.2}] [expr {$switch_x - 9}] [expr {$switch_y + 8.0}]
+crossing drain_east_metal3 [expr {$stage2 / 2}] metal3 176.0 [expr {$switch_y - 5}] 176.0 [expr {$switch_y - 0.1}]
+crossing drain_east_metal4 [expr {$stage2 / 2}] metal4 176.0 [expr {$switch_y - 5}] 176.0 [expr {$switch_y - 0.1}]
+crossing drain_east_via3 [expr {$stage2 / 2}] via3 150.0 [expr {$switch_y - 5}] 184.0 [expr {$switch_y - 0.4}]
 rect metal3 [expr {$switch_x - 84.0}] [expr {$switch_y + 0.35}] [expr {$switch_x + 84.0}] [expr {$switch_y + 7.1}]
 rect metal2 [expr {$switch_x - 83.3}] [expr {$switch_y - 5.65}] 186.0 [expr {$switch_y - 5.14}]
 
@@ -386,15 +545,19 @@ rect metal1 [expr {$switch_x - 83.6}] [expr {$switch_y + 6.1}] [expr {$switch_x 
 rect via1 [expr {$switch_x - 83.3}] [expr {$switch_y + 6.45}] [expr {$switch_x + 83.3}] [expr {$switch_y + 6.75}]
 rect metal2 [expr {$switch_x - 83.4}] [expr {$switch_y + 6.35}] [expr {$switch_x + 83.4}] [expr {$switch_y + 6.85}]
 rect via2 [expr {$switch_x - 83.3}] [expr {$switch_y + 6.45}] [expr {$switch_x + 83.3}] [expr {$switch_y + 6.75}]
-rect metal3 [expr {$switch_x - 2}] [expr {$switch_y + 7.0}] [expr {$switch_x + 2}] 150.0
+rect metal3 [expr {$switch_x - 8}] [expr {$switch_y + 7.0}] [expr {$switch_x + 8}] 150.0
+crossing vcc_pin $supply metal3 [expr {$switch_x - 13}] 149.5 [expr {$switch_x + 13}] 149.5
 
 # vsw into csw and css, sleep into the css bottom plate
 
-stack 60.0 133.7 70.0 134.7 3 6
-rect metal6 59.5 131.0 70.5 135.2
+stack 45.0 133.55 85.0 134.7 3 6
+rect metal6 44.5 131.0 85.5 135.2
+rect metal3 44.9 133.1 85.1 [expr {$switch_y - 4.5}]
+foreach cut {via3 via4 via5} {
+    crossing csw_high_$cut $feed_left $cut 44.0 132.5 86.0 135.5
+}
 stack 110.0 133.7 120.0 134.7 3 6
 rect metal6 109.5 120.0 120.5 135.2
-rect metal3 59.9 133.6 70.1 [expr {$switch_y - 4.5}]
 rect metal3 109.9 133.6 120.1 [expr {$switch_y - 4.5}]
 rect metal5 133.0 121.0 136.5 134.2
 stack 133.5 133.5 136.0 134.0 2 5
@@ -408,8 +571,6 @@ rect metal2 133.4 133.4 136.1 [expr {$switch_y - 5.5}]
 rect ptap 1.5 16.4 11.3 17.4
 rect ptapc 1.7 16.6 11.1 17.2
 rect metal1 1.4 16.3 11.4 17.5
-rect via1 7.6 16.6 9.0 17.2
-rect metal2 7.5 11.2 9.1 17.3
 cut 5.0 16.9 1 4
 rect metal4 0 16.65 5.25 17.15
 
@@ -429,13 +590,20 @@ foreach metal {metal2 metal3} {
     rect $metal 63.2 6.75 81.4 7.45
 }
 
-rect metal1 0.5 26.62 1.07 29.25
-cut 0.75 29.0 1 4
-rect metal1 76.1 24.62 76.6 26.58
-cut 76.35 25.6 1 4
-rect metal4 75.8 25.3 76.8 82.0
+rect metal1 0.2 26.62 1.07 28.58
+stack 0.3 26.72 0.95 28.48 1 4
+rect metal1 76.1 24.62 77.4 26.58
+stack 76.55 24.72 77.25 26.48 1 4
+rect metal4 75.8 24.1 77.35 82.0
+foreach cut {via1 via2 via3} {
+    crossing rb1_$cut $divider1 $cut -0.1 26.5 1.2 28.7
+    crossing rb2_$cut $divider2 $cut 76.0 24.5 77.5 26.7
+}
+crossing rb2_ground_line $divider2 metal4 75.0 50.0 78.0 50.0
+crossing ground_rail [expr {$mirror2 + $divider2}] metal4 10.0 -0.5 10.0 3.0
+crossing ground_spine [expr {$mirror1 + $divider1}] metal4 -0.5 8.0 3.0 8.0
 
-rect metal4 0 0 186.0 1.0
+rect metal4 0 0 186.0 1.6
 rect metal4 0 0 1.5 118.0
 rect metal4 184.5 0 186.0 118.0
 foreach {left right} {0.5 38.2 40.0 92.85 138.5 176.2} {
@@ -453,15 +621,14 @@ rect metal4 29.6 0 44.6 20.3
 rect metal4 49.0 0 56.9 31.5
 rect metal4 59.2 0 81.6 12.8
 rect metal4 80.4 12.8 81.6 19.9
-rect metal4 75.8 12.8 76.8 25.3
 rect metal4 100.5 0 106.0 9.5
 
 # ports, in schematic order
 
-pin vcc metal3 [expr {$switch_x - 2}] 149.0 [expr {$switch_x + 2}] 150.0 1
+pin vcc metal3 [expr {$switch_x - 8}] 149.0 [expr {$switch_x + 8}] 150.0 1
 pin gnd metal4 0 2.0 1.5 4.0 2
-pin in1 metal7 0 4.6 3.0 6.6 3
-pin e1 metal7 0 10.54 3.0 13.44 4
+pin in1 metal7 15.35 0 18.25 2.0 3
+pin e1 metal7 20.3 0 24.8 2.0 4
 pin out1 metal7 43.5 [expr {$upper + 2.3}] 46.5 [expr {$upper + 4.3}] 5
 pin in2 metal7 57.05 9.41 59.95 12.31 6
 pin e2 metal1 63.05 7.95 81.6 8.9 7
@@ -528,6 +695,13 @@ set straps [list \
     fret2.rd2_vias $rise_m1_m5 [expr {124.0 - 105.0}] via1 {} \
     fret2.rd2_plate [expr {21.35 - 6.5}] 20.0 metal5 {} \
 ]
+set out [open density.txt w]
+puts $out "# NAME CURRENT_MA LAYER X1 Y1 X2 Y2 PIECES"
+foreach line $crossings {
+    puts $out [format "%s %.2f %s %.3f %.3f %.3f %.3f %d" {*}$line]
+}
+close $out
+
 set out [open straps.txt w]
 puts $out "# NAME LENGTH_UM WIDTH_UM LAYER \[distributed\]"
 foreach {name length width layer kind} $straps {
