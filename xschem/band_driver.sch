@@ -95,7 +95,7 @@ C {lab_pin.sym} 550 100 2 0 {name=l38 sig_type=std_logic lab=gnd}
 T {10u: pulls the base charge out at turn-off} 570 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RB
 w=10e-6
-l=12.1e-6
+l=14.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -106,7 +106,7 @@ N 900 -30 900 -50 {lab=feed}
 C {lab_pin.sym} 900 -50 1 0 {name=l42 sig_type=std_logic lab=feed}
 N 900 30 900 50 {lab=drive}
 C {lab_pin.sym} 900 50 3 0 {name=l44 sig_type=std_logic lab=drive}
-T {321 ohm sets 1.5 mA a base at typ, 10u wide for 4.5 mA} 940 -40 0 0 0.2 0.2 {}
+T {385 ohm: 1.23 mA a base at typ, enough to hold isolation; more costs supply power at iref 110 uA} 940 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CD
 model=cap_cmim
 w=20e-6
