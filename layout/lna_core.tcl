@@ -275,11 +275,13 @@ crossing out2_line $stage2 metal7 95.0 [expr {$upper + 1.0}] 95.0 [expr {$upper 
 
 # casc1 into ct1 and cl1
 # The e1 and out1 TopMetal1 pads leave only a short TopVia1 row right above the
-# bar end, so a full-height column stands 2.6 um further on.
+# bar end, so a full-height column stands 2.6 um further on. Below TopMetal1
+# the two columns are one block, so their currents share one wide path.
 
 stack 24.7 8.1 28.85 19.2 1 2
 stack 24.7 15.6 27.0 18.8 2 6
 stack 27.0 8.1 28.85 18.8 2 6
+stack 24.7 8.1 27.0 15.6 2 5
 rect metal6 24.2 15.1 30.8 19.3
 rect metal6 26.5 7.6 30.8 19.3
 rect metal6 30.0 [expr {$upper - 0.6}] 35.0 32.5
