@@ -226,8 +226,9 @@ rect metal1 55.42 10.405 58.5 10.705
 # out1 and out2, the whole collector current
 # Each collector strip grows over the substrate ring into a Metal1 plate with a
 # Via1 array along its length. Metal2 stays 1 um clear of the emitter strip.
-# out1 rises straight to TopMetal2. Over q4 Metal5 is taken by the ct2a and
-# dret2 plates, so out2 runs east on Metal2 to Metal4 and rises past the end.
+# out1 rises straight to TopMetal2. Over the west end of q4 Metal5 is the ct2a
+# bottom plate, so out2 rises east of it and beyond the strip's end, and only
+# Metal2 runs under the plate.
 
 set collector_low [expr {$upper + 1.02}]
 set collector_top [expr {$upper + 3.5}]
@@ -246,30 +247,39 @@ foreach cut {via1 via2 via3 via4 via5 via6} {
 crossing out1_line $stage1 metal7 40.0 [expr {$upper + 1.0}] 40.0 [expr {$upper + 5.0}]
 
 set plate_top [expr {$upper + 4.5}]
-rect metal1 63.075 $collector_low 81.575 [expr {$upper + 4.6}]
-foreach cut {via1 via2 via3} {
-    rect $cut 63.175 $rise_low 81.475 [expr {$upper + 4.4}]
-}
-foreach metal {metal2 metal3 metal4} {
-    rect $metal 63.075 [expr {$rise_low - 0.1}] 86.6 [expr {$plate_top}]
-}
 set column_top [expr {$upper + 5.2}]
+set plate_west 71.0
+rect metal1 63.075 $collector_low 81.575 [expr {$upper + 4.6}]
+rect via1 63.175 $rise_low 81.475 [expr {$upper + 4.4}]
+rect metal2 63.075 [expr {$rise_low - 0.1}] 90.0 $column_top
+foreach cut {via2 via3 via4} {
+    rect $cut [expr {$plate_west + 0.1}] $rise_low 81.4 [expr {$plate_top - 0.1}]
+}
+foreach metal {metal3 metal4} {
+    rect $metal $plate_west [expr {$rise_low - 0.1}] 82.0 $plate_top
+}
 stack 82.0 $rise_low 89.9 [expr {$column_top - 0.1}] 2 5
-rect metal5 81.1 [expr {$rise_low - 0.1}] 87.0 $column_top
-rect via5 81.2 $rise_low 86.9 [expr {$column_top - 0.1}]
-rect metal6 80.75 [expr {$rise_low - 0.45}] 87.35 [expr {$column_top + 0.45}]
-rect via6 80.9 [expr {$rise_low - 0.3}] 87.2 [expr {$column_top + 0.2}]
-rect metal7 80.3 [expr {$rise_low - 0.8}] 101.5 [expr {$column_top + 0.8}]
+rect metal5 $plate_west [expr {$rise_low - 0.1}] 87.0 $column_top
+rect via5 71.95 $rise_low 86.9 [expr {$column_top - 0.1}]
+rect metal6 71.5 [expr {$rise_low - 0.45}] 87.35 [expr {$column_top + 0.45}]
+rect via6 71.6 [expr {$rise_low - 0.3}] 87.2 [expr {$column_top + 0.2}]
+rect metal7 $plate_west [expr {$rise_low - 0.8}] 101.5 [expr {$column_top + 0.8}]
+
+# Metal1 (0.110 ohm/sq) and Metal2 (0.088) share the current of the strip west of the
+# rise by their conductance.
+set west_current [expr {$stage2 * ($plate_west - 63.075) / 18.5}]
+set metal1_conductance [expr {($upper + 4.6 - $collector_low) / 0.110}]
+set metal2_conductance [expr {($column_top - $rise_low + 0.1) / 0.088}]
+set metal1_share [expr {$metal1_conductance / ($metal1_conductance + $metal2_conductance)}]
 crossing q4_collector $stage2 metal1 62.9 [expr {$collector_low + 0.6}] 82.2 [expr {$collector_low + 0.6}]
-crossing q4_via1 $stage2 via1 62.5 [expr {$rise_low - 0.5}] 82.0 [expr {$plate_top + 0.5}]
+crossing q4_via1 $stage2 via1 62.5 [expr {$rise_low - 0.5}] 82.0 [expr {$column_top + 0.5}]
+crossing q4_west_metal1 [expr {$west_current * $metal1_share}] metal1 70.9 [expr {$upper + 0.8}] 70.9 [expr {$upper + 4.8}]
+crossing q4_west_metal2 [expr {$west_current * (1 - $metal1_share)}] metal2 70.9 [expr {$upper + 0.8}] 70.9 [expr {$upper + 5.6}]
 foreach metal {metal2 metal3 metal4} {
-    crossing q4_$metal [expr {$stage2 / 3.0}] $metal 81.8 [expr {$rise_low - 0.5}] 81.8 [expr {$plate_top + 0.5}]
+    crossing q4_$metal [expr {$stage2 / 3.0}] $metal 81.8 [expr {$rise_low - 0.5}] 81.8 [expr {$column_top + 0.5}]
 }
-foreach cut {via2 via3} {
+foreach cut {via2 via3 via4 via5 via6} {
     crossing q4_$cut $stage2 $cut 62.5 [expr {$rise_low - 0.5}] 90.5 [expr {$column_top + 0.5}]
-}
-foreach cut {via4 via5 via6} {
-    crossing q4_$cut $stage2 $cut 80.5 [expr {$rise_low - 0.5}] 90.5 [expr {$column_top + 0.5}]
 }
 crossing out2_line $stage2 metal7 95.0 [expr {$upper + 1.0}] 95.0 [expr {$upper + 7.0}]
 
@@ -330,7 +340,6 @@ rect metal5 45.8 21.1 46.4 31.5
 # to cross the plate, which still estimates lower than a pad in the middle.
 
 rect metal5 59.5 8.7 70.4 13.7
-rect metal5 70.4 19.9 80.5 24.9
 rect metal5 81.0 9.3 81.6 19.3
 rect metal5 69.0 24.9 97.8 26.4
 rect metal1 96.52 27.25 97.8 28.47
