@@ -82,6 +82,29 @@ def test_synthetic_run_gives_datasheet(case, capsys):
         assert 5_000 < size < 150_000
 
 
+def test_record_beside_the_datasheet(case, capsys):
+    code, output = generate(case, capsys)
+    assert code == 0, output.err
+    record = (case / "doc" / datasheet.RECORD).read_text().splitlines()
+    assert record[0] == datasheet.RECORD_HEAD + LABEL
+    assert record[1:] == (case / VALUES).read_text().splitlines()
+
+
+def test_committed_record_gives_the_committed_table():
+    # the datasheet in doc/ must show, row by row, what its committed record of the run holds
+    config = datasheet.load_config(ROOT / "signoff" / "swelna.toml", ROOT)
+    typical = datasheet.typical_corner(config)
+    path = ROOT / "doc" / datasheet.RECORD
+    assert path.read_text().startswith(datasheet.RECORD_HEAD + "sign-off run")
+    values = datasheet.read_values(path, config)
+    shown = electrical_rows((ROOT / "doc" / datasheet.DATASHEET).read_text())
+    for row in config.rows:
+        summary = summarize(row, values, typical, "extracted")
+        cells = shown[row.about]
+        assert [cells["min"], cells["typ"], cells["max"]] == [
+            datasheet.show(value.value, row.unit) for value in (summary.least, summary.typical, summary.greatest)]
+
+
 def test_min_typ_max_in_the_table(case, capsys):
     assert generate(case, capsys)[0] == 0
     rows = electrical_rows((case / "doc" / datasheet.DATASHEET).read_text())
