@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LAYOUT_CELLS := lna_core band_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout rf bench test signoff pending datasheet clean
+.PHONY: all deps netlists layout rf bench test signoff pending datasheet em clean
 
 all: rf
 
@@ -61,6 +61,19 @@ RUN ?= build/signoff
 datasheet: deps
 	@test -n "$(LABEL)" || { echo "LABEL must name the sign-off run in $(RUN)"; exit 1; }
 	$(PYTHON) -m swelna_rf.datasheet --run $(RUN) --label "$(LABEL)"
+
+# inductance of every loop of layout/loops from Palace solves, into doc/inductance.md
+# Outside CI: the solves take about a quarter of an hour on 3 processes.
+EM_PYTHON := python3.11
+
+build/em/venv/done: layout/em_requirements.txt
+	rm -rf build/em/venv
+	$(EM_PYTHON) -m venv build/em/venv
+	build/em/venv/bin/pip install -q -r layout/em_requirements.txt
+	@touch $@
+
+em: layout build/em/venv/done
+	build/em/venv/bin/python layout/em.py --np 3
 
 clean:
 	rm -rf build
