@@ -662,7 +662,8 @@ def write_table(results, path, started):
         f"Run on {started:%Y-%m-%d} at revision {revision()} of the drawing. Each loop is solved with "
         "perfect conductors in an air box, so every figure is the external inductance at the band, without "
         "the internal inductance or resistance of the metal. The loops, their nets and their returns are "
-        "defined in layout/loops.",
+        "defined in layout/loops. The reference row is a 20 um by 2 um TopMetal2 bar over a 40 um Metal1 plane, "
+        "closed by a 2 um post, against the closed form of a rectangular loop and its image in the plane.",
         "",
         "| Cell | Loop | Feeds | Solved (pH) | Estimate (pH) | Solved / estimate | Tetrahedra | Order | Seconds |",
         "|---|---|---|---|---|---|---|---|---|",
