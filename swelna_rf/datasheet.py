@@ -769,9 +769,11 @@ class Datasheet:
             "lna_core and band_switch are drawn in Magic. Each has its own sign-off run of kind analog, which "
             "checks the drawing against the PDK's DRC deck and against its schematic in LVS, and simulates "
             "its locked row on the extracted netlist. The lines and series capacitors of the networks stay "
-            "outside the drawn cells, in the top level. Magic extracts no inductance, so the strap and "
-            "ground-return inductances of both cells are estimated from the drawing and held in the top "
-            "level at a budget at or above each estimate.")
+            "outside the drawn cells, in the top level. Magic extracts no inductance, so every strap, "
+            "ground return and internal RF wire of both cells is solved in 3D from the drawn GDS (make em, "
+            "doc/inductance.md), and the top level carries each solved figure, rounded up, from "
+            "spice/budgets.spice. Every DC path of both drawings is sized for the current at code 7 and "
+            "iref 110 uA against the kit's current-density limits, which make layout checks.")
         self.fields["layout_table"] = table(
             ["Cell", "Area (um2)", "Extraction", "DRC", "LVS", "Sign-off verdict", "Source"], lines)
 
