@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LAYOUT_CELLS := lna_core band_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout rf bench test signoff pending datasheet clean
+.PHONY: all deps netlists layout rf bench networks test signoff pending datasheet clean
 
 all: rf
 
@@ -46,6 +46,34 @@ rf: deps netlists layout
 # any other bench at one corner: make bench BENCH=switch CORNER=slow_hot
 bench: deps netlists layout
 	signoff sim signoff/swelna.toml $(BENCH) --corner $(CORNER)
+
+# re-tune of the networks on the extracted core: measure the core at each of CORNERS, search
+# the network values, write spice/networks.spice, then run the rf bench at every locked corner;
+# values that miss a locked row, or whose run fails, are replaced by the previous ones
+CORNERS := typ slow_hot fast_cold
+CONFIRM_CORNERS := typ slow_hot slow_cold fast_cold
+NETWORKS_CONFIG := build/networks/swelna.toml
+EACH_CORNER = xargs -P 3 -I CORNER sh -c
+
+# the networks bench runs from a copy of the sign-off configuration until that carries it
+$(NETWORKS_CONFIG): signoff/swelna.toml
+	@mkdir -p $(@D)
+	cp signoff/swelna.toml $@
+	grep -q '^name = "networks"' $@ || printf '%s\n' '' '[[bench]]' 'name = "networks"' \
+		'command = "python3 -m swelna_rf.networks measure"' \
+		'cell = ["lna_core", "band_switch", "band_driver", "bias_trim"]' 'minutes = 10' >> $@
+
+networks: deps netlists layout $(NETWORKS_CONFIG)
+	@mkdir -p build/networks/logs
+	printf '%s\n' $(CORNERS) | $(EACH_CORNER) 'signoff sim $(NETWORKS_CONFIG) networks --corner CORNER --samples 0 -j 1 \
+		--out build/networks/measure/CORNER > build/networks/logs/measure_CORNER.txt 2>&1 \
+		|| { tail -n 20 build/networks/logs/measure_CORNER.txt; exit 1; }'
+	$(PYTHON) -m swelna_rf.networks search $(CORNERS)
+	rm -rf build/networks/confirm
+	printf '%s\n' $(CONFIRM_CORNERS) | $(EACH_CORNER) 'signoff sim signoff/swelna.toml rf --corner CORNER --samples 0 -j 1 \
+		--out build/networks/confirm/CORNER > build/networks/logs/confirm_CORNER.txt 2>&1 \
+		|| tail -n 20 build/networks/logs/confirm_CORNER.txt'
+	$(PYTHON) -m swelna_rf.networks confirm $(CONFIRM_CORNERS)
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests

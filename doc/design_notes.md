@@ -90,8 +90,8 @@ towards the MAG point, more in band 0 than in band 1, with the input match far f
 linear-programming step on sensitivities of gain and S11 at typ, slow_hot and fast_cold,
 codes 4 and 7, on the extracted core), which maximised the lower band gain at slow_hot
 with code 7 while keeping S11 under -9 dB and the untrimmed balance within 1 dB. That
-script is not part of the project; the values stand in spice/swelna.spice with their
-reasons.
+script is not part of the project; its values were the starting point of the re-tune in
+the next section.
 
 | Run | Gain after trim, slow_hot (dB) | Untrimmed balance, worst corner (dB) | Worst S11 (dB) |
 |---|---|---|---|
@@ -102,6 +102,68 @@ Predicted against simulated at slow_hot (chart table, extracted core, code 7): g
 and 12.50 dB predicted from the stage gains at the presented loads with the network losses,
 12.80 and 12.35 dB simulated; |S11| -31.3 and -15.2 dB predicted, -31.2 and -14.6 dB
 simulated. The noise prediction leaves out stage 2 and the ISMN and reads about 1 dB low.
+
+## Network re-tune on the redrawn core
+
+**Failure.** After lna_core and band_switch were redrawn for current density, the networks
+above gave 9.36 dB after trim at slow_hot (rf bench, held codes 3 and 7), under the 10 dB
+row, while typ, slow_cold and fast_cold held.
+**Cause.** The redrawn core moved the balance of the bands. At 27 C the low band read 2.5 to
+3 dB above the high band at code 4, so the trim pick held code 3 for the low band, which lost
+its gain at 85 C, and the high band reached only 9.53 dB at code 7.
+**Fix.** The networks were re-tuned with `make networks`, which now repeats the re-tune after
+every change of the core or of the budgets.
+
+The values of the three networks are parameters in spice/networks.spice, which the command
+writes. At each corner of `CORNERS` the networks bench takes the core between the networks as a
+6-port (in1, out1, in2, out2, feed1, feed2, with every return and budget of the swelna
+level), the drawn switch with its driver as a one-port at sw, and the noise parameters of
+stage 1, at every code, once at the corner and once for the trim pick at 27 C and 2.5 V.
+The search then simulates the IMN, the ISMN without its switch and the OMN alone for each
+candidate, joins them to the measured ports in Python, picks the codes from the 27 C gains
+as the rf bench does, and reads the gain after trim, balance, S11, mu and mu' over the rf
+bench's own grid. The noise figure is modelled from the IMN and stage 1 and is only compared
+with the starting values. The search is a pattern search over every line and capacitor
+except the switch's drive line, in 12 rounds of at most 25 candidates. It keeps a predicted
+candidate at least 0.5 dB above the gain rows, 0.3 dB inside the balance row, 1 dB inside
+the S11 rows, with mu and mu' at least 1.002, mu above 20 GHz at no less than 1.05 or the
+start's own margin, and a modelled NF within 0.2 dB of the start. Inside those margins it
+raises the lowest gain after trim towards 12.5 dB and the worst S11 towards -10 dB. The rf
+bench then runs at every locked corner, and values that miss a locked row are replaced by
+the previous ones.
+
+With the starting values the cascade reproduced the rf bench within 0.005 dB in gain and
+exactly in S11 and mu at typ and fast_cold. The re-tune took 4.2 minutes to measure three
+corners, 4.0 minutes for 285 candidates and 4.2 minutes for the rf bench at four corners.
+
+| Corner | Networks | Codes (120, 140 GHz) | Gain after trim (dB) | Untrimmed (dB) | Balance (dB) | NF (dB) | Worst S11 (dB) | mu above 20 GHz |
+|---|---|---|---|---|---|---|---|---|
+| typ | before | 3, 7 | 19.15 / 18.66 | 20.00 / 17.04 | 0.49 | 5.85 / 5.93 | -14.5 / -13.1 | 1.087 |
+| typ | re-tuned | 7, 4 | 18.34 / 18.25 | 16.51 / 18.25 | 0.08 | 5.85 / 6.07 | -16.5 / -12.3 | 1.108 |
+| slow_hot | before | 3, 7 | 9.36 / 9.53 | 10.27 / 7.77 | 0.17 | 8.71 / 8.87 | -23.5 / -14.6 | 1.122 |
+| slow_hot | re-tuned | 6, 7 | 12.87 / 12.41 | 11.44 / 10.51 | 0.46 | 8.30 / 8.86 | -26.0 / -13.0 | 1.153 |
+| slow_cold | before | 3, 7 | 15.93 / 15.76 | 16.62 / 14.45 | 0.18 | 5.87 / 5.94 | -19.2 / -14.0 | 1.098 |
+| slow_cold | re-tuned | 6, 7 | 18.14 / 18.64 | 17.07 / 17.23 | 0.50 | 5.76 / 5.95 | -18.2 / -12.2 | 1.120 |
+| fast_cold | before | 4, 7 | 25.87 / 26.11 | 25.87 / 24.66 | 0.23 | 3.79 / 3.68 | -9.6 / -11.3 | 1.040 |
+| fast_cold | re-tuned | 7, 2 | 20.93 / 21.37 | 19.33 / 23.13 | 0.43 | 3.86 / 3.85 | -11.8 / -11.5 | 1.057 |
+
+The rf bench ran with `--samples 0` on the extracted core. Every locked rf row holds at the
+four corners, and the worst S11 is now -11.5 dB. The gain after trim at slow_hot stays
+0.09 dB short of 12.5 dB. The high band NF rose by 0.14 dB at typ and 0.17 dB at fast_cold
+while the model predicted a small fall, because the model leaves out stage 2. The untrimmed
+balance at code 4 reads 1.74, 0.93, 0.16 and 3.80 dB at typ, slow_hot, slow_cold and
+fast_cold, against 2.96, 2.51, 2.16 and 1.21 dB before, so its stretch row now misses at typ
+and fast_cold instead of at the other three corners.
+
+**Failure.** The first measurement took 4 s for each noise analysis at slow_hot, because
+every analysis finds the operating point again by gmin stepping, so 224 analyses for both
+stages would have taken 15 minutes.
+**Fix.** Each source is a resistor, an inductor and a capacitor whose impedance is known at
+every frequency, so one sweep gives both band centres from one operating point. Five
+sources, one more than the four noise parameters, are fitted for stage 1 alone.
+
+ngspice refuses an sp analysis with a single port, so the switch one-port carries a second
+port on its own 50 ohm resistor.
 
 ## Supply with iref absent
 
