@@ -60,9 +60,8 @@ NOISE_FIT_TOLERANCE_DB = 0.02
 
 # search
 ROUNDS = 12
-GAIN_TARGET_DB = 12.5
+# the gain is pushed a little past 12.5 dB and the match past -10 dB, for margin
 GAIN_CAP_DB = 12.7
-MATCH_TARGET_DB = -10.0
 MATCH_CAP_DB = -11.0
 MATCH_WEIGHT = 0.5
 NOISE_WEIGHT = 1.0
@@ -849,7 +848,11 @@ def confirm(root, names):
         if len(logs) != 1:
             misses.append(f"{name}: {len(logs)} rf bench logs, expected one")
             continue
-        figures = read_figures(logs[0])
+        try:
+            figures = read_figures(logs[0])
+        except NetworkError as error:
+            misses.append(f"{name}: {error}")
+            continue
         for row, figure, low, high in locked_rows(root, name):
             if figure not in figures:
                 misses.append(f"{name}: the rf bench printed no {figure}")

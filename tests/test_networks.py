@@ -139,3 +139,18 @@ def test_confirm_refuses_an_unread_line(tmp_path):
     path.write_text("code_low = 3\nwarning: something\n")
     with pytest.raises(NetworkError):
         networks.read_figures(path)
+
+
+def test_failed_rf_run_restores_the_previous_values(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "swelna.limits.toml", tmp_path / "signoff")
+    work = tmp_path / "build" / "networks"
+    log = work / "confirm" / "typ" / "spec" / "rf" / "typ" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("rf bench failed: ngspice reported an error\n")
+    (tmp_path / "spice").mkdir()
+    networks.write_parameters(work / "previous.spice", values())
+    (tmp_path / "spice" / "networks.spice").write_text("candidate\n")
+    with pytest.raises(NetworkError):
+        networks.confirm(tmp_path, ["typ"])
+    assert (tmp_path / "spice" / "networks.spice").read_text() == (work / "previous.spice").read_text()

@@ -165,6 +165,15 @@ sources, one more than the four noise parameters, are fitted for stage 1 alone.
 ngspice refuses an sp analysis with a single port, so the switch one-port carries a second
 port on its own 50 ohm resistor.
 
+**Failure.** A second run of `make networks` from the values above moved three of them a
+little (ismn_block_side 18.7 to 38.2 um, ismn_second_stub_delay 1.2 to 1.16 ps,
+omn_series_delay 2.06 to 2.14 ps) for 0.02 dB of predicted gain at slow_hot. The rf bench at
+slow_hot then failed its operating point ('Transient op failed, timestep too small' in
+sweep.sp), the fragility that the section on the operating point of the rf bench describes.
+**Fix.** None yet in the bench. The confirming step counts a failed rf bench run as a miss
+and puts the previous values back, which it did, so the values above stand. A whole run took
+17.6 minutes on a loaded machine.
+
 ## Supply with iref absent
 
 **Failure.** With vcc at 2.625 V and iref absent (vcc first at power-up), the headroom bench
