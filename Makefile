@@ -52,20 +52,9 @@ bench: deps netlists layout
 # values that miss a locked row, or whose run fails, are replaced by the previous ones
 CORNERS := typ slow_hot fast_cold
 CONFIRM_CORNERS := typ slow_hot slow_cold fast_cold
-NETWORKS_CONFIG := build/networks/swelna.toml
-EACH_CORNER = xargs -P 3 -I CORNER sh -c
-
-# the networks bench runs from a copy of the sign-off configuration until that carries it
-$(NETWORKS_CONFIG): signoff/swelna.toml
-	@mkdir -p $(@D)
-	cp signoff/swelna.toml $@
-	grep -q '^name = "networks"' $@ || printf '%s\n' '' '[[bench]]' 'name = "networks"' \
-		'command = "python3 -m swelna_rf.networks measure"' \
-		'cell = ["lna_core", "band_switch", "band_driver", "bias_trim"]' 'minutes = 10' >> $@
-
-networks: deps netlists layout $(NETWORKS_CONFIG)
+networks: deps netlists layout
 	@mkdir -p build/networks/logs
-	printf '%s\n' $(CORNERS) | $(EACH_CORNER) 'signoff sim $(NETWORKS_CONFIG) networks --corner CORNER --samples 0 -j 1 \
+	printf '%s\n' $(CORNERS) | $(EACH_CORNER) 'signoff sim signoff/swelna.toml networks --corner CORNER --samples 0 -j 1 \
 		--out build/networks/measure/CORNER > build/networks/logs/measure_CORNER.txt 2>&1 \
 		|| { tail -n 20 build/networks/logs/measure_CORNER.txt; exit 1; }'
 	$(PYTHON) -m swelna_rf.networks search $(CORNERS)
