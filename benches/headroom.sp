@@ -71,7 +71,10 @@ foreach order 1 2 3 4
   reset
   save v(xdut.xcore.c1) v(xdut.e1) v(xdut.out1) v(xdut.xcore.c3) v(xdut.e2) v(xdut.out2)
   + v(xdut.ibias1) v(xdut.ibias2) v(xdut.xismn.sw)
-  tran 0.1n $&tstop 0 0.1n
+  * Every pwl corner is a breakpoint, where the step restarts small and then grows only as
+  * the truncation error allows, so tmax bounds the quiet stretches between edges. A 0.1 ns
+  * tmax took 19 to 26 minutes a run and moved no figure by more than 0.5 mV.
+  tran 0.1n $&tstop 0 2n
 
   * collector-emitter voltage of every npn
   let vq1 = v(xdut.xcore.c1) - v(xdut.e1)
