@@ -157,6 +157,42 @@ A later review of the supply switch found three faults, each confirmed in simula
   Ten mismatch samples at typ spread them over 35.1 to 36.2 uA and 30.8 to 31.7 uA
   (sigma 0.29 and 0.26 uA), a run made outside CI with `--samples 10`.
 
+## Run time of the headroom bench
+
+The headroom bench simulates four power-ups at 2.625 V (vcc first and iref first, each with
+10 ns and 1 us vcc ramps), each followed by the code and band steps, iref at 110 and 90 uA
+and iref removal, about 9.6 us of transient on the extracted core in one run.
+
+**Failure.** With a 0.1 ns maximum step each run took 19 to 26 minutes in CI, which set the
+length of CI, and 23 to 47 minutes on the shared 8-core machine under load.
+**Fix.** Every pwl corner of the sources is a breakpoint, where ngspice cuts the step and
+lets it grow again only as the truncation error allows, so the ramps and steps are resolved
+by the error control and the maximum step only bounds the settled stretches between edges.
+The maximum step is 2 ns. A run now takes 2.6 to 4.5 minutes on the same loaded machine,
+and every figure reads the same within 0.5 mV (`signoff sim` of the headroom bench,
+extracted core, 2.625 V):
+
+| Corner, temperature | Maximum step | vce_max_v | vce_noref_v | vce_peak_v | vce_iref110_v | vce_iref90_v | Run time |
+|---|---|---|---|---|---|---|---|
+| typ, -40 C | 0.1 ns | 1.36576 | 0.188144 | 1.36983 | 1.33180 | 1.34183 | about 30 min |
+| typ, -40 C | 2 ns | 1.36576 | 0.188144 | 1.36983 | 1.33180 | 1.34183 | 166 s |
+| typ, 85 C | 0.1 ns | 1.31218 | 0.193054 | 1.31226 | 1.24630 | 1.25298 | 33 min |
+| typ, 85 C | 2 ns | 1.31218 | 0.193053 | 1.31226 | 1.24630 | 1.25298 | 215 s |
+| slow_cold, -40 C | 0.1 ns | 1.37278 | 0.178024 | 1.37916 | 1.34502 | 1.35393 | 47 min |
+| slow_cold, -40 C | 2 ns | 1.37278 | 0.178024 | 1.37938 | 1.34502 | 1.35393 | 154 s |
+| slow_cold, 85 C | 0.1 ns | 1.29811 | 0.182655 | 1.29818 | 1.26866 | 1.27204 | 23 min |
+| slow_cold, 85 C | 2 ns | 1.29811 | 0.182655 | 1.29818 | 1.26866 | 1.27204 | 271 s |
+
+The peaks of the single power-ups move most, up to 0.4 mV higher with the larger step
+(typ, -40 C, iref first with a 10 ns ramp: 1.36715 V against 1.36675 V). slow_hot and
+fast_cold took 221 to 247 s a run. A 5 ns maximum step was no faster, and at typ, 85 C
+the transient stopped with 'timestep too small' at the switch devices 145 ns into the
+third power-up, so 2 ns is kept.
+
+The four power-ups stay in one run. The vce row is judged at 2.625 V, -40 and 85 C with no
+further condition, so its run must hold every power-up order; a run for each order would
+add runs without shortening that one.
+
 ## Operating point of the rf bench
 
 A mismatch sample at typ failed every gmin and source step and the transient operating
@@ -170,6 +206,42 @@ cure it and took 4 minutes against 2. The extracted netlist has nodes that reach
 through capacitors; `.option rshunt=1e12` (1 Tohm from every node) makes every setting
 converge. At typ, where both converge, every figure that the rf bench prints is the same
 with and without it.
+
+## rf bench over supply and temperature
+
+**Failure.** At typ the rf bench converged at every supply at -40 and 27 C and failed at
+85 C at every supply, with 'timestep too small' at the band-1 switch devices
+(`xdut.xismn.xsw.x0`, npn13G2) in the operating point of an sp or noise analysis with band
+high. The failing code changed from run to run. `signoff sim` of the rf bench at typ,
+`--samples 0`, over the range:
+
+| vdd (V) | temp (C) | Codes | s21_low_db | s21_high_db | s21_min_db | balance_db | nf_low_db | nf_high_db | s11_low_db | s11_high_db | mu_min | mu_prime_min | balance_untrimmed_db |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2.375 | -40 | 5, 6 | 22.596 | 22.5828 | 22.5828 | 0.0132 | 4.658 | 4.728 | -13.24 | -12.41 | 1.00339 | 1.00333 | 0.491 |
+| 2.5 | -40 | 5, 6 | 22.7369 | 22.7399 | 22.7369 | 0.0030 | 4.650 | 4.719 | -13.10 | -12.46 | 1.00338 | 1.00333 | 0.470 |
+| 2.625 | -40 | 5, 6 | 22.8658 | 22.8815 | 22.8658 | 0.0158 | 4.643 | 4.714 | -12.99 | -12.50 | 1.00337 | 1.00333 | 0.452 |
+| 2.375 | 27 | 5, 6 | 19.8993 | 19.6752 | 19.6752 | 0.2241 | 5.772 | 6.001 | -15.64 | -12.98 | 1.00344 | 1.00333 | 0.801 |
+| 2.5 | 27 | 5, 6 | 20.0514 | 19.8489 | 19.8489 | 0.2025 | 5.759 | 5.986 | -15.43 | -13.04 | 1.00343 | 1.00333 | 0.776 |
+| 2.625 | 27 | 5, 6 | 20.1892 | 20.0040 | 20.0040 | 0.1852 | 5.749 | 5.974 | -15.27 | -13.09 | 1.00342 | 1.00333 | 0.753 |
+| 2.375 | 85 | failed | | | | | | | | | | | |
+| 2.5 | 85 | failed | | | | | | | | | | | |
+| 2.625 | 85 | failed | | | | | | | | | | | |
+
+**Cause, as far as it is known.** At -40 and 27 C every operating point converges by Newton
+from the nodesets. At 85 C Newton fails from them at every setting, band 0 included, and
+dynamic gmin stepping takes over. The nodesets hold 27 C junction voltages, which sit 30 to
+45 mV above the solved ones at 85 C (in1 0.841 V, switch base 0.930 V at 2.5 V against
+0.887 V and 0.970 V at 27 C). With band high, gmin stepping loses the saturated switch
+(a singular matrix at its internal node bp), and source stepping and the transient
+fallback fail after it. A transient started from a saturated switch fails in the same way
+(see the real-number model section).
+
+**Tried.** Nodesets that follow the temperature at -0.75 mV/K, with gmin stepped by
+factors of 2 (`.option gminfactor=2`), left the -40 and 27 C figures unchanged within
+2e-5 dB and brought some 85 C settings through, but the whole bench still failed at
+2.375 V, 85 C in band 1 (code 3). For that setting alone, `.option noopiter` or a 0.90 V
+switch-base nodeset each converged in one operating point. Neither has been run over the
+whole bench, so the rf bench is not yet robust at 85 C at typ.
 
 ## Band switch and driver
 
