@@ -49,8 +49,9 @@ LAYERS = {
 METALS = [name for name, (_, _, joins) in LAYERS.items() if joins is None]
 
 # Half the cut space and a little more, so that an array of cuts closes into
-# one solid. A solid block has a little less inductance than its posts.
-CLOSING = {"via1": 0.12, "via2": 0.12, "via3": 0.12, "via4": 0.12, "topvia1": 0.22, "topvia2": 0.54, "mim": 0.0}
+# one solid. Magic spaces the cuts of a large array 0.29 um apart. A solid
+# block has a little less inductance than its posts.
+CLOSING = {"via1": 0.16, "via2": 0.16, "via3": 0.16, "via4": 0.16, "topvia1": 0.22, "topvia2": 0.54, "mim": 0.0}
 
 # cuts reach this far into both metals, or the fuse leaves separate solids
 OVERLAP = 0.05
@@ -108,6 +109,8 @@ class Source:
     corner: tuple
     opposite: tuple
     direction: str
+    budget: str = ""
+    estimate: str = ""
 
 
 @dataclass
@@ -122,6 +125,7 @@ class Loop:
     shorts: list = field(default_factory=list)
     added: list = field(default_factory=list)
     sources: list = field(default_factory=list)
+    feeds: dict = field(default_factory=dict)
     mesh: float = 0.5
     where: str = ""
 
@@ -172,6 +176,13 @@ def read_loops(path):
             if len(fields) != 1 or not re.fullmatch(r"[a-z][a-z0-9_]*", fields[0]):
                 raise EMError(f"{where}: expected '{key} NAME'")
             setattr(loop, key, fields[0])
+        elif key == "feeds":
+            names = r"[a-z][a-z0-9_]*"
+            if len(fields) not in (2, 3) or not all(re.fullmatch(names, value) for value in fields):
+                raise EMError(f"{where}: expected 'feeds SOURCE BUDGET [ESTIMATE]'")
+            if fields[0] in loop.feeds:
+                raise EMError(f"{where}: source {fields[0]} fed twice")
+            loop.feeds[fields[0]] = (fields[1], fields[2] if len(fields) == 3 else "")
         elif key == "clip":
             if len(fields) != 4:
                 raise EMError(f"{where}: expected 'clip X1 Y1 X2 Y2'")
@@ -221,8 +232,19 @@ def read_loops(path):
         missing = [key for key in ("clip", "layers", "nets", "sources") if not getattr(loop, key)]
         if missing:
             raise EMError(f"{loop.where}: loop {loop.name} has no {', '.join(missing)}")
-        if not loop.budget:
-            raise EMError(f"{loop.where}: loop {loop.name} names no budget")
+        named = {source.name for source in loop.sources}
+        unknown = sorted(set(loop.feeds) - named)
+        if unknown:
+            raise EMError(f"{loop.where}: loop {loop.name} feeds from no source {', '.join(unknown)}")
+        if loop.budget or loop.estimate:
+            if len(loop.sources) != 1 or loop.feeds:
+                raise EMError(f"{loop.where}: loop {loop.name} has several sources, so each needs a feeds line")
+            loop.feeds[loop.sources[0].name] = (loop.budget, loop.estimate)
+        for source in loop.sources:
+            budget, estimate = loop.feeds.get(source.name, ("", ""))
+            if not budget:
+                raise EMError(f"{loop.where}: loop {loop.name} names no budget for source {source.name}")
+            source.budget, source.estimate = budget, estimate
         for x, y, metal in loop.nets:
             if metal not in loop.layers:
                 raise EMError(f"{loop.where}: net seed on {metal}, which loop {loop.name} does not take")
@@ -613,9 +635,9 @@ def rectangle(length, height, radius):
 
 def reference(stack):
     """A 20 um by 2 um TopMetal2 bar over a Metal1 plane, closed by a 2 um post, and its closed form."""
-    loop = Loop(cell="reference", name="bar", budget="none", estimate="reference", clip=(-12.0, -22.0, 32.0, 22.0), where="reference bar")
+    loop = Loop(cell="reference", name="bar", clip=(-12.0, -22.0, 32.0, 22.0), where="reference bar")
     loop.shorts.append((0.0, -1.0, 2.0, 1.0, ("metal1", "top"), ("topmetal2", "bottom")))
-    loop.sources.append(Source("bar", (19.0, -1.0, ("metal1", "top")), (19.0, 1.0, ("topmetal2", "bottom")), "+z"))
+    loop.sources.append(Source("bar", (19.0, -1.0, ("metal1", "top")), (19.0, 1.0, ("topmetal2", "bottom")), "+z", "none", "reference"))
     polygons = {
         "topmetal2": [{"hull": [(0.0, -1.0), (20.0, -1.0), (20.0, 1.0), (0.0, 1.0)], "holes": []}],
         "metal1": [{"hull": [(-10.0, -20.0), (30.0, -20.0), (30.0, 20.0), (-10.0, 20.0)], "holes": []}],
@@ -662,8 +684,13 @@ def write_table(results, path, started):
         f"Run on {started:%Y-%m-%d} at revision {revision()} of the drawing. Each loop is solved with "
         "perfect conductors in an air box, so every figure is the external inductance at the band, without "
         "the internal inductance or resistance of the metal. The loops, their nets and their returns are "
-        "defined in layout/loops. The reference row is a 20 um by 2 um TopMetal2 bar over a 40 um Metal1 plane, "
-        "closed by a 2 um post, against the closed form of a rectangular loop and its image in the plane.",
+        "defined in layout/loops. Every loop returns in the cell's own ground metal. At the pin the source "
+        "spans from the pin's metal to the ground metal under or beside it, where the top level joins them, "
+        "and at the far end the device or line end is replaced by a post to the nearest ground metal, which "
+        "the loop definition names with its distance. A figure therefore includes the ground return between "
+        "the two, and it depends on that post where the ground metal is far from the device. The reference row "
+        "is a 20 um by 2 um TopMetal2 bar over a 40 um Metal1 plane, closed by a 2 um post, against the closed "
+        "form of a rectangular loop and its image in the plane.",
         "",
         "| Cell | Loop | Feeds | Solved (pH) | Estimate (pH) | Solved / estimate | Tetrahedra | Order | Seconds |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -674,12 +701,12 @@ def write_table(results, path, started):
         for index, source in enumerate(loop.sources):
             solved = result["matrix"][index][index]
             name = loop.name if len(loop.sources) == 1 else f"{loop.name} ({source.name})"
-            estimate = item["estimates"].get(loop.estimate) if index == 0 and loop.estimate else None
+            estimate = item["estimates"].get(source.estimate) if source.estimate else None
             if estimate is not None:
                 estimate_text, ratio = f"{estimate:.2f}", f"{solved / estimate:.2f}"
             else:
                 estimate_text, ratio = "none", "none"
-            feeds = loop.budget if index == 0 else f"{loop.budget} ({source.name})"
+            feeds = source.budget
             lines.append(
                 f"| {loop.cell} | {name} | {feeds} | {solved:.2f} | {estimate_text} | {ratio} | "
                 f"{result['tetrahedra']} | 2 | {result['seconds']:.0f} |"
@@ -691,8 +718,9 @@ def write_table(results, path, started):
             "",
             "## Mutual inductance",
             "",
-            "Loops that share metal are also solved together, with one source each. The sign follows the "
-            "source directions of the loop definition.",
+            "Loops that share ground metal are solved together, with one source each. Every source points "
+            "from the ground into its pin, so a positive mutual term adds to both loops when both pins draw "
+            "current from the ground. A coupling under 0.1 in magnitude is neglected in the top level.",
             "",
             "| Cell | Loop | Sources | Mutual (pH) | Coupling |",
             "|---|---|---|---|---|",
