@@ -55,6 +55,47 @@ def test_loop_block(tmp_path):
     assert loop.mesh == 0.4
 
 
+PAIR = """\
+loop lna_core stage2
+feeds in2 lwire_in2
+feeds e2 lstrap_e2 lstrap_e2
+clip 54.0 0.0 84.5 14.0
+layers metal1 via1 metal2 metal4 topmetal1
+net 70.0 10.0 metal2
+source in2 59.6 9.41 metal4.top 59.6 12.31 topmetal1.bottom +z
+source e2 63.05 7.7 metal1.middle 81.6 7.95 metal1.middle +y
+"""
+
+
+def test_feeds_of_each_source(tmp_path):
+    (loop,) = em.read_loops(write(tmp_path, PAIR))
+    assert [(source.name, source.budget, source.estimate) for source in loop.sources] == [
+        ("in2", "lwire_in2", ""),
+        ("e2", "lstrap_e2", "lstrap_e2"),
+    ]
+
+
+def test_single_source_takes_the_loop_budget(tmp_path):
+    (loop,) = em.read_loops(write(tmp_path, LOOP))
+    assert (loop.sources[0].budget, loop.sources[0].estimate) == ("lstrap_e2", "lstrap_e2")
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("feeds in2 lwire_in2\n", "", "names no budget for source in2"),
+        ("feeds in2 lwire_in2", "feeds in3 lwire_in2", "feeds from no source in3"),
+        ("feeds in2 lwire_in2", "feeds in2", "expected 'feeds"),
+        ("feeds in2 lwire_in2", "feeds in2 lwire_in2\nfeeds in2 lwire_in2", "fed twice"),
+        ("feeds in2 lwire_in2", "feeds in2 lwire_in2\nbudget lwire_in2", "each needs a feeds line"),
+    ],
+)
+def test_garbled_feeds_fail(tmp_path, old, new, message):
+    assert old in PAIR
+    with pytest.raises(em.EMError, match=message):
+        em.read_loops(write(tmp_path, PAIR.replace(old, new, 1)))
+
+
 def test_committed_loops_parse():
     files = sorted((ROOT / "layout" / "loops").glob("*.txt"))
     assert [path.name for path in files] == ["band_switch.txt", "lna_core.txt"]
