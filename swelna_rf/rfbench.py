@@ -27,13 +27,23 @@ NOISE_FROM = 100e9
 NOISE_TO = 160e9
 NOISE_POINTS = 31
 TIMEOUT_S = 1500
+NODESET_TEMP = 27
+JUNCTION_DRIFT = -0.75e-3
 
 
 class BenchError(RuntimeError):
     pass
 
 
+def header_temp(header):
+    found = re.findall(r"^\.temp\s+(\S+)", pathlib.Path(header).read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"cannot read the temperature of {header}")
+    return float(found[0])
+
+
 def bench_circuit(root, header, netlist, vdd, source="dc 0 ac 1", band_source="{band_level}"):
+    shift = JUNCTION_DRIFT * (header_temp(header) - NODESET_TEMP)
     return f"""swelna rf bench
 .include {header}
 .include {netlist}
@@ -73,16 +83,24 @@ rnl rfout 0 {{noise_mode > 0.5 ? 50 : 1e12}} noisy=0
 * every node lets the operating point converge at slow_hot in band 1, where it failed without.
 .option rshunt=1e12
 
+* At 85 C Newton fails from the nodesets at every setting and gmin stepping takes over. Its
+* default tenfold steps lost the saturated switch in band 1 at typ, and source stepping and
+* the transient fallback failed after it, so gmin is stepped by factors of 2.
+.option gminfactor=2
+
 * Newton starts near the bias point. Without these a mismatch sample at typ
-* failed every gmin and source step from the dead state.
-.nodeset v(xdut.in1)=0.87 v(xdut.ibias1)=0.88 v(xdut.xcore.mb1)=0.87
-.nodeset v(xdut.in2)=0.86 v(xdut.ibias2)=0.87 v(xdut.xcore.mb2)=0.86
+* failed every gmin and source step from the dead state. Junction voltages
+* follow the temperature: 27 C values at 85 C put every junction about 45 mV
+* high, and with band high the saturated switch then failed every step.
+.param vjunction={shift:.6g}
+.nodeset v(xdut.in1)={{0.87+vjunction}} v(xdut.ibias1)={{0.88+vjunction}} v(xdut.xcore.mb1)={{0.87+vjunction}}
+.nodeset v(xdut.in2)={{0.86+vjunction}} v(xdut.ibias2)={{0.87+vjunction}} v(xdut.xcore.mb2)={{0.86+vjunction}}
 .nodeset v(xdut.xcore.casc1)={{0.805*vsup}} v(xdut.xcore.casc2)={{0.805*vsup}}
-.nodeset v(xdut.xcore.c1)={{0.805*vsup-0.88}} v(xdut.xcore.c3)={{0.805*vsup-0.85}}
+.nodeset v(xdut.xcore.c1)={{0.805*vsup-0.88-vjunction}} v(xdut.xcore.c3)={{0.805*vsup-0.85-vjunction}}
 .nodeset v(xdut.out1)={{vsup-0.1}} v(xdut.feed1)={{vsup-0.1}} v(xdut.out2)={{vsup-0.08}} v(xdut.feed2)={{vsup-0.08}}
 .nodeset v(xdut.xtrim.pgate)={{vsup-1.25}} v(iref)=1.1 v(xdut.xtrim.ready)={{vsup}} v(xdut.xtrim.awake)={{vsup}}
 .nodeset v(xdut.xcore.vsw)={{vsup-0.05}} v(xdut.sleep)=0
-.nodeset v(xdut.xismn.drive)={{band_level > 0.5 ? 0.97 : 0}} v(xdut.xismn.ctl)={{band_level > 0.5 ? 0.97 : 0}} v(xdut.xismn.sw)=0
+.nodeset v(xdut.xismn.drive)={{band_level > 0.5 ? 0.97+vjunction : 0}} v(xdut.xismn.ctl)={{band_level > 0.5 ? 0.97+vjunction : 0}} v(xdut.xismn.sw)=0
 """
 
 
