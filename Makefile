@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LAYOUT_CELLS := lna_core band_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout rf bench networks test signoff pending datasheet em clean
+.PHONY: all deps netlists layout rf bench networks resistance test signoff pending datasheet em clean
 
 all: rf
 
@@ -63,6 +63,10 @@ networks: deps netlists layout
 		--out build/networks/confirm/CORNER > build/networks/logs/confirm_CORNER.txt 2>&1 \
 		|| tail -n 20 build/networks/logs/confirm_CORNER.txt'
 	$(PYTHON) -m swelna_rf.networks confirm $(CONFIRM_CORNERS)
+
+# operating point with lna_core extracted with wire and via resistance, outside CI
+resistance: deps netlists layout
+	signoff sim benches/resistance.toml dc --corner $(CORNER)
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work started, again in a second reading of the plan
 against the specification (R2), and once more after the design changed it (R3: the supply
 switch, the stage-1 current, the held trim codes and the line model). The first landed
-circuit was then reviewed on its own (L1 to L7). Each row gives the failing case, its
+circuit was then reviewed on its own (L1 to L7), and the drawn core against the kit's
+documents (D1 to D10). Each row gives the failing case, its
 severity, the fix carried in the design (or the reason there is none) and the bench or test
 that covers it. Figures in rows DR1 to R3-5 are from the schematic; figures in rows L1 to L7
-say where they come from.
+and D1 to D10 say where they come from.
 
 .. list-table::
    :header-rows: 1
@@ -203,3 +204,70 @@ say where they come from.
      - spice/budgets.spice holds every strap and via budget once; the top level, the switch,
        mag and stages benches read it. The drawn cells carry their own wiring.
      - switch bench
+   * - D1
+     - Current density: the Q2 and Q4 collectors left their 0.44 um Metal1 strips from one
+       end and rose through single cuts, the rppd heads of RF1 and RF2 took the stage current
+       through one Via1, the supply straps and vcc pin were narrow and the switch base strips
+       carried 1.5 mA on 0.24 um Metal1: up to 42 times the limits of the SG13G2 Process
+       Specification, section 2.15, with 1.5 times margin on cuts.
+     - critical
+     - Every DC path is sized for code 7 and iref 110 uA: collector plates with Via1 arrays,
+       via rows along every supply rppd head, wide supply buses through CSW's top plate and
+       an east bus, via arrays on mirrors and dividers, switch base straps fed from both ends.
+       Worst ratio 0.91 (lna_core) and 0.79 (band_switch).
+     - layout/density.py in make layout, from the GDS; tests/test_density.py on both sides of
+       each limit
+   * - D2
+     - QM1's emitter reached ground through one cut a level.
+     - medium
+     - A Via2 and Via3 array over QM1's emitter and a Metal4 bar to the ground spine. With
+       resistance extracted the stage currents fall 0.7% (stage 1) and 1.5% (stage 2) at typ.
+     - make resistance, recorded in doc/design_notes.md
+   * - D3
+     - The RF wires in1, e1, out1 and out2 carried no inductance.
+     - high
+     - in1 and e1 reach the bottom edge at their device. Every wire is solved by make em, but
+       the stage-1 loops return through distant ground (in1 32.1, e1 32.6, out1 74.1 pH,
+       couplings up to 0.74), so they are not carried yet. Still open and listed in
+       signoff/pending.
+     - make em (doc/inductance.md)
+   * - D4
+     - Strap estimates low against coupled geometry: dret1 and the switch strap over 3 pH.
+     - high
+     - The dret1 columns are one block below TopMetal1 and the switch plate is fed at the
+       centre device. The solve reads the switch strap at 4.88 pH, still over its 3 pH budget,
+       and dret1 45.2 pH through the distant stage-1 ground. Still open and listed in
+       signoff/pending.
+     - make em (doc/inductance.md)
+   * - D5
+     - The sleep release has no hysteresis at codes 0 and 1.
+     - medium
+     - Not built yet: belongs to the bias_trim redesign.
+     - none yet
+   * - D6
+     - Sleep leaves band_driver on (4.45 to 4.94 mA with iref absent and band at vcc).
+     - medium
+     - Not built yet: belongs to the bias_trim redesign.
+     - none yet
+   * - D7
+     - Band settling ignores the code step (26 to 29 ns at the mirror nodes).
+     - high
+     - Not built yet: belongs to the bias_trim redesign and the model.
+     - none yet
+   * - D8
+     - Supply power at iref 110 uA read 65.6 mW against 65 mW.
+     - medium
+     - RB of band_driver is 385 ohm, for 18% less base current: 63.9 mW at iref 110 uA,
+       isolation within 0.07 dB.
+     - power bench, project row power_iref110
+   * - D9
+     - The datasheet's figures had no run record in the project.
+     - medium
+     - The datasheet generator writes the run's values.csv beside the datasheet as
+       doc/datasheet_values.csv, labelled with the run.
+     - tests/test_datasheet.py reads the committed record against the committed table
+   * - D10
+     - The P1dB stretch rows rest on one large-signal point a band.
+     - low
+     - Not built yet: the limiter fit on a power sweep belongs to the model work.
+     - none yet

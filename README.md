@@ -34,54 +34,52 @@ It runs from 2.375 to 2.625 V over -40 to 85 C.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration at revision
-24174f9 (swelna 19.7 minutes, lna_core 1.9 minutes and band_switch 12 s on 8 cores), with
-lna_core and band_switch extracted from their drawings
-(capacitance only; the strap inductances are the budgets of `spice/budgets.spice`) and
-band_driver and bias_trim simulated as schematics. signoff's own table therefore labels
-every row "met on the schematic", although each transistor row runs on the extracted core.
-Corners are typ (tt, 2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C), slow_cold (ss, 2.375 V,
--40 C) and fast_cold (ff, 2.625 V, -40 C), with ten mismatch samples at typ. Gain is taken
-after trim, with codes picked at 27 C and 2.5 V at each process corner and held; untrimmed
-means code 4 in both bands. All three configurations end in SIGNOFF PASS. The stretch rows
-of input P1dB miss at fast_cold, and `signoff/pending` lists that miss beside the
-inductance that Magic does not extract.
+c559e29, with lna_core and band_switch extracted from their drawings (capacitance only; the
+strap inductances are the budgets of `spice/budgets.spice`) and band_driver and bias_trim
+simulated as schematics. signoff's own table therefore labels every row "met on the
+schematic", although each transistor row runs on the extracted core. Corners are typ (tt,
+2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C), slow_cold (ss, 2.375 V, -40 C) and fast_cold
+(ff, 2.625 V, -40 C), with ten mismatch samples at typ. Gain is taken after trim, with codes
+picked at 27 C and 2.5 V at each process corner and held; untrimmed means code 4 in both
+bands. All three configurations end in SIGNOFF PASS. The stretch row of untrimmed balance
+misses at typ and fast_cold, and `signoff/pending` lists that miss beside the inductance
+that the top level does not carry yet. `doc/datasheet.md` gives every row with min, typ
+and max, and `doc/datasheet_values.csv` is the run's record.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| gain, typical | at least 10 dB | 19.85 dB | typ | extracted core |
-| gain at 120 GHz | at least 10 dB | 12.32 dB | slow_hot | extracted core |
-| gain at 140 GHz | at least 10 dB | 12.35 dB | slow_hot | extracted core |
-| gain balance | at most 1.5 dB | 0.31 dB | slow_cold | extracted core |
-| gain under mismatch | at least 10 dB | 17.76 dB | typ, sample 3 | extracted core |
-| noise figure at 120 GHz | at most 10.5 dB | 8.33 dB | slow_hot | extracted core |
-| noise figure at 140 GHz | at most 10.5 dB | 8.83 dB | slow_hot | extracted core |
-| S11, 118 to 122 GHz | at most -6 dB | -11.07 dB | fast_cold | extracted core |
-| S11, 138 to 142 GHz | at most -6 dB | -12.24 dB | fast_cold | extracted core |
-| mu, 1 to 200 GHz | above 1.001 | 1.0027 (1 GHz) | fast_cold | extracted core |
+| gain, typical | at least 10 dB | 18.19 dB | typ | extracted core |
+| gain at 120 GHz | at least 10 dB | 12.73 dB | slow_hot | extracted core |
+| gain at 140 GHz | at least 10 dB | 12.40 dB | slow_hot | extracted core |
+| gain balance | at most 1.5 dB | 0.59 dB | slow_cold | extracted core |
+| gain under mismatch | at least 10 dB | 15.97 dB | typ, sample 3 | extracted core |
+| noise figure at 120 GHz | at most 10.5 dB | 8.30 dB | slow_hot | extracted core |
+| noise figure at 140 GHz | at most 10.5 dB | 8.86 dB | slow_hot | extracted core |
+| S11, 118 to 122 GHz | at most -6 dB | -11.83 dB | fast_cold | extracted core |
+| S11, 138 to 142 GHz | at most -6 dB | -11.49 dB | fast_cold | extracted core |
+| mu, 1 to 200 GHz | above 1.001 | 1.0023 (1 GHz) | fast_cold | extracted core |
 | mu', 1 to 200 GHz | above 1.001 | 1.0033 (1 GHz) | every corner | extracted core |
-| switch isolation at 140 GHz | at most -14 dB | -16.73 dB | slow_hot | extracted switch |
-| supply power, code 7 | at most 65 mW | 61.2 mW | typ | extracted core |
+| switch isolation at 140 GHz | at most -14 dB | -16.68 dB | slow_hot | extracted switch |
+| supply power, code 7 | at most 65 mW | 59.5 mW | typ | extracted core |
+| supply power, code 7, iref 110 uA | at most 65 mW | 63.9 mW | typ | extracted core |
 | Vce, steady state at 2.625 V | at most 1.4 V | 1.373 V | slow_hot corner at -40 C | extracted core |
-| Vce, vcc first, iref absent | at most 1.4 V | 0.206 V | fast_cold corner at 85 C | extracted core |
+| Vce, vcc first, iref absent | at most 1.4 V | 0.205 V | fast_cold corner at 85 C | extracted core |
 | Vce, any time, both power-up orders | at most 1.4 V | 1.379 V | slow_hot corner at -40 C | extracted core |
-| model against transistors | at most 0.5 dB | 0.12 dB | typ | model against extracted core |
-| input P1dB at 120 GHz (stretch) | at least -18 dBm | -18.0013 dBm, missed | fast_cold | model |
-| input P1dB at 140 GHz (stretch) | at least -18 dBm | -18.37 dBm, missed | fast_cold | model |
+| model against transistors | at most 0.5 dB | 0.21 dB | typ | model against extracted core |
+| input P1dB at 120 GHz (stretch) | at least -18 dBm | -16.1 dBm | slow_cold | model |
+| input P1dB at 140 GHz (stretch) | at least -18 dBm | -17.2 dBm | fast_cold | model |
 | iref wake point | at most 90 uA | 42.5 uA | fast_cold | bias_trim schematic |
-| untrimmed balance (stretch) | at most 1.5 dB | 0.78 dB | typ | extracted core |
+| untrimmed balance (stretch) | at most 1.5 dB | 3.85 dB, missed | fast_cold | extracted core |
 
 | Corner | Codes (120, 140 GHz) | Gain after trim (dB) | Gain at code 4 (dB) | NF (dB) | Worst S11 (dB) | Least mu above 20 GHz |
 |---|---|---|---|---|---|---|
-| typ | 5, 6 | 20.05, 19.85 | 19.35, 18.57 | 5.76, 5.99 | -15.4, -13.0 | 1.165 |
-| slow_hot | 6, 7 | 12.32, 12.35 | 11.00, 10.52 | 8.33, 8.83 | -29.7, -14.3 | 1.168 |
-| slow_cold | 6, 7 | 18.17, 18.48 | 17.17, 17.11 | 5.74, 5.94 | -19.8, -13.5 | 1.165 |
-| fast_cold | 7, 6 | 25.20, 25.38 | 23.57, 24.26 | 3.75, 3.72 | -11.1, -12.2 | 1.119 |
+| typ | 7, 4 | 18.20, 18.19 | 16.37, 18.19 | 5.85, 6.07 | -16.6, -12.3 | 1.121 |
+| slow_hot | 6, 7 | 12.73, 12.40 | 11.31, 10.51 | 8.30, 8.86 | -26.0, -13.1 | 1.166 |
+| slow_cold | 6, 7 | 18.00, 18.59 | 16.93, 17.19 | 5.76, 5.95 | -18.2, -12.3 | 1.133 |
+| fast_cold | 7, 2 | 20.80, 21.28 | 19.19, 23.04 | 3.86, 3.85 | -11.8, -11.5 | 1.090 |
 
-The least mu' from 20 to 200 GHz is 1.014 at every corner, at 20 GHz, where the input
-blocking capacitor reflects nearly all of the power; the review's target of 1.05 there is
-not met. Supply power at code 7 reads 56.8 mW with iref at 90 uA and 65.6 mW at 110 uA
-(typ), so iref must stay within +9% for the 65 mW figure. `doc/datasheet_curves.png` shows
-|S21|, |S11| and the noise figure against frequency at typ at the picked codes.
+`doc/datasheet_curves.png` shows |S21|, |S11| and the noise figure against frequency at typ
+at the picked codes.
 
 ## Real-number model
 
@@ -94,6 +92,10 @@ with its detune at the other centre gives the settling after a band step. The mo
 short runs of the extracted core, runs the model in Icarus Verilog through
 `model/swelna_model_bench.sv`, and compares it with the transistors at the picked codes,
 where the gain law was not fitted unless a picked code is 0 or 7.
+
+The table below is from the sign-off run at 24174f9, before the core was redrawn; the run at
+c559e29 reads 0.21 dB for the model against the transistors at typ, and the datasheet gives
+its P1dB and settling figures.
 
 | Corner | Codes | Model against transistors, 120 / 140 GHz (dB) | Worst over codes 1 to 6 (dB) | Input P1dB, 120 / 140 GHz (dBm) | Settling after a band step, rise / fall (ns) |
 |---|---|---|---|---|---|
@@ -117,23 +119,26 @@ schematic or extracted.
 
 ## Drawn cells
 
-lna_core (186 x 150 um) and band_switch (28.7 x 24.2 um) are drawn by `layout/lna_core.tcl`
+lna_core (186 x 150 um) and band_switch (31.05 x 24.2 um) are drawn by `layout/lna_core.tcl`
 and `layout/band_switch.tcl` in Magic, with the kit's npn13G2 and rppd cells generated by
 KLayout (`layout/kit_cells.py`). Each has its own configuration of kind analog,
-`signoff/lna_core.toml` and `signoff/band_switch.toml`, which end in SIGNOFF PASS: zero
-errors in the kit's DRC deck, an LVS match, and its locked row on the extracted netlist at
-every corner (lower band gain after trim 12.32 dB at slow_hot; isolation -16.73 dB at
-slow_hot). Magic extracts no inductance, so each drawing lists its straps and returns and
-`layout/straps.py` estimates them; `make layout` fails when one passes its budget.
+`signoff/lna_core.toml` and `signoff/band_switch.toml`, which checks zero errors in the kit's
+DRC deck, an LVS match, and its locked row on the extracted netlist at every corner.
 
-| Budget | Estimate from the drawing | Budget in the top level |
-|---|---|---|
-| switch emitter and ground straps (three devices) | 2.33 pH | 3 pH |
-| Q3 emitter (e2) | 0.17 pH | 3 pH |
-| Q2 cascode-base return (dret1) | 2.89 pH | 3 pH |
-| Q4 cascode-base return, base bar included (dret2) | 2.59 pH | 3 pH |
-| CF1 return (fret1) | 1.08 pH | 3 pH |
-| CF2 and RD2 returns (fret2) | 0.70 pH | 3 pH |
+Every DC path of both drawings is sized for the current at code 7 and iref 110 uA against the
+kit's current-density limits (SG13G2 Process Specification, section 2.15, with 1.5 times
+margin on cuts). Each script lists its crossings in density.txt, and `layout/density.py`
+measures them in the GDS; `make layout` prints the table and fails on any path over its
+limit. The worst ratios are 0.91 in lna_core and 0.79 in band_switch.
+
+Magic extracts no inductance. `make em` (outside CI) solves the straps, returns and RF wires
+of both cells in 3D with Palace from the drawn GDS and writes `doc/inductance.md`. The top
+level still carries the 3 pH strap budgets of `spice/budgets.spice`, which the closed-form
+estimates of `layout/straps.py` check in `make layout`, because the solved switch strap
+(4.88 pH) and the stage-1 loops are not yet carried; `signoff/pending` says why.
+`make resistance CORNER=typ` runs the operating point with lna_core extracted with
+resistance, and `make networks CORNERS="typ slow_hot fast_cold"` re-tunes the networks on
+the extracted core and writes `spice/networks.spice`.
 
 `doc/lna_core_layout.png` and `doc/band_switch_layout.png` are drawn from the built GDS by
 `layout/picture.py`.
@@ -200,9 +205,9 @@ over supply and temperature:
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells lna_core, band_switch, band_driver, bias_trim |
-| `layout/` | Magic scripts of lna_core and band_switch, the kit-cell generator, the strap estimate and the layout picture |
+| `layout/` | Magic scripts of lna_core and band_switch, the kit-cell generator, the current-density check, the strap estimate, the Palace solver driver and its loops, and the layout picture |
 | `spice/` | the lumped line tline, the top level swelna with its networks, and the inductance budgets |
-| `benches/` | ngspice benches switch, power and headroom, and the design benches mag and bias |
+| `benches/` | ngspice benches switch, power and headroom, the design benches mag and bias, and the operating point dc with its resistance configuration |
 | `model/` | the real-number model and its Icarus testbench |
 | `swelna_rf/` | measurement, trim pick, circles, the rf, stages and model command benches, the model fits and runner, charts, curves and the datasheet generator (numpy, scikit-rf, matplotlib) |
 | `tests/` | unit tests of the measurement, trim, circle, strap, model, fit and datasheet code; planted faults in `tests/faults/` |

@@ -103,6 +103,105 @@ and 12.50 dB predicted from the stage gains at the presented loads with the netw
 12.80 and 12.35 dB simulated; |S11| -31.3 and -15.2 dB predicted, -31.2 and -14.6 dB
 simulated. The noise prediction leaves out stage 2 and the ISMN and reads about 1 dB low.
 
+## Current density of the drawn core
+
+The SG13G2 Process Specification, section 2.15, limits each metal and cut for 11 years at
+105 C. Each drawing script lists every DC path crossing in build/layout/CELL/density.txt
+(a cut line across a metal, or a box of cuts) with its current at code 7 and iref 110 uA,
+and `layout/density.py` measures the width or counts the cuts in the GDS and fails `make
+layout` on any ratio over 1, with 1.5 times margin on cuts. The currents are 5% over a
+schematic run at fast_cold, 2.625 V, band 1: stage 1 8.01 mA, stage 2 10.62 mA, mirror
+references 1.48 and 0.96 mA, dividers 0.72 and 1.29 mA, switch bases 1.79 mA a device.
+
+**Failure.** Read with the same table, the previous drawing of lna_core ran up to 42 times
+over: the Q2 and Q4 collectors left their 0.44 um Metal1 strips from one end (19 and 25
+times) and rose through single cuts (31 times), each rppd head of RF1 and RF2 took the stage
+current through one Via1 (31 and 42 times), one TopVia1 fed each supply stack (9 times), the
+vcc pin and the stage-2 supply strap were 4 and 0.6 um of Metal3 (2.8 and 10.5 times), and
+QM1's ground and RB2's return had one cut a level (6 and 5.3 times). The switch base strips
+ran 4 times over.
+**Fix.** Each collector strip grows into a Metal1 plate with a Via1 array along its length;
+out1 rises straight up, out2 rises east of the ct2a plate (only Metal2 runs under it). Every
+rppd head of the stage supply has a via row along its width. Stage 1 and the dividers draw
+from a Metal3 plate that the TopMetal1 plate of CSW feeds from the switch's drain plate, and
+stage 2 draws down a 7 um Metal3 bus, with Metal4 doubling the drain plate at that end. The
+mirrors, dividers and ground rails have via arrays and wider bars; the vcc pin is 16 um. The
+switch bases have 1.18 um straps fed from both ends by a symmetric Metal3 bus. The worst
+ratio is now 0.91 (the Q2 collector plate); band_switch's worst is 0.79.
+
+Traps met on the way, each caught by the density check, DRC or LVS:
+- `stack X1 Y1 X2 Y2 1 2` stops at Metal2, so the first rppd head stacks had no Via2; the
+  density check reported no Via2 cut in the box.
+- Magic draws no TopVia2 cut in a 1.2 um strip and one cut in a 3.5 um square; the feed
+  stacks are 6 x 4 um.
+- The Metal5 bottom plate of cap_cmim reaches 0.6 um beyond the MIM and its TopMetal1 plate
+  starts 0.2 um inside it, so RF1 moved up 0.8 um (M5.f) and the bridge into CSW's top plate
+  reaches 1.4 um into the capacitor.
+- TopMetal2 needs 2.0 um of space (TM2.b), not 1.64 um.
+- Two via arrays drawn 0.1 um apart leave cuts 0.1 um apart (V2.b to V4.b).
+- RT2's Metal3 strap first crossed RF1's feed stack and shorted vsw to feed1 (LVS).
+
+**Cost.** The plates add capacitance: out1 5.4 to 9.2 fF and out2 7.1 to 22.8 fF
+(`signoff extract`, capacitance only), mostly to ground, casc2 and dret2. With the previous
+networks the gain after trim at slow_hot fell from 12.32 to 9.35 dB (lna_core sign-off run),
+which the re-tune below recovers.
+
+## Supply power at iref 110 uA
+
+**Failure.** Supply power at code 7 read 65.6 mW at iref 110 uA (typ), the top of the iref
+range that the wake point names, against the specification's 65 mW.
+**Cause.** The switch bases take 4.5 mA from vcc in band 1 whatever iref is.
+**Fix.** RB of band_driver is 385 ohm (14.5 um long), for 1.23 mA a base at typ. The power
+bench reads 59.5 mW at iref 100 uA and 63.9 mW at 110 uA at typ (schematic band_driver and
+bias_trim), and the project row power_iref110 holds it. Isolation moves by less than
+0.07 dB for 18% less base current (switch bench at typ and slow_hot).
+
+## Resistance of the drawn core
+
+`make resistance CORNER=typ` runs benches/dc.sp, an operating point of the cells joined as
+the lines join them at DC, with lna_core extracted with resistance (benches/resistance.toml,
+parasitics rc), outside CI; `-D parasitics=c` runs the same with capacitance only.
+
+Operating points at code 7 in band 1 and code 0 in band 0 (`signoff sim` of the dc bench,
+lna_core extracted, band_switch extracted with capacitance only, band_driver and bias_trim
+as schematics, iref 100 uA):
+
+| Corner, vdd | Extraction | Power, code 7 (mW) | Stage 1, stage 2, code 7 (mA) | Worst Vce, code 7 / code 0 (V) | Run time |
+|---|---|---|---|---|---|
+| typ, 2.5 V | capacitance | 59.514 | 6.871, 9.036 | 1.268 / 1.288 | 22 s |
+| typ, 2.5 V | resistance | 59.011 | 6.820, 8.901 | 1.260 / 1.285 | 76 s |
+| typ, 2.625 V | capacitance | 64.177 | 6.964, 9.179 | 1.292 / 1.312 | 21 s |
+| typ, 2.625 V | resistance | 63.627 | 6.911, 9.037 | 1.284 / 1.310 | 91 s |
+| slow_cold, 2.375 V | capacitance | 53.132 | 6.662, 8.728 | 1.302 / 1.324 | 26 s |
+| slow_cold, 2.375 V | resistance | 52.743 | 6.621, 8.617 | 1.295 / 1.322 | 177 s |
+| slow_cold, 2.625 V | capacitance | 61.758 | 6.820, 8.976 | 1.350 / 1.373 | 28 s |
+| slow_cold, 2.625 V | resistance | 61.295 | 6.776, 8.856 | 1.342 / 1.370 | 147 s |
+
+Wire and via resistance lowers stage 1 by 0.6 to 0.8% and stage 2 by 1.3 to 1.6%, the
+supply power by 0.4 to 0.6 mW, and the worst Vce by up to 8 mV, so the capacitance-only
+sign-off is the pessimistic one for Vce and power. The stage-2 loss follows the emitter and
+mirror ground paths, whose resistances do not scale exactly with the mirror ratio. The run
+of the previous drawing read 60.43 mW against 61.2 mW at typ in the power bench.
+
+## Inductance from 3D solves
+
+`make em` (outside CI) solves each loop of layout/loops with Palace from the drawn GDS and
+writes doc/inductance.md. The reference bar reads 18.11 pH against 17.08 pH for its closed
+form. On the redrawn cells:
+- The switch strap reads 4.88 pH (2.19 times the formula estimate of 2.23 pH), over its
+  3 pH budget. The strap from the sw plate down the three emitter stacks and back through
+  the collector plates and ground bars is longer than the formula's pieces assume.
+- Stage 2 is well grounded: e2 0.73, dret2 0.58, fret2 1.07 pH, in2 5.71 pH, couplings
+  under 0.08.
+- Stage 1 is not. Its devices have no ground metal within several um, so every stage-1 loop
+  returns through the same distant Metal4 ground: in1 32.1, e1 32.6, dret1 45.2 and out1
+  74.1 pH, with couplings of 0.47 to 0.74.
+
+These figures are not yet carried in the top level, and signoff/pending says so. The
+switch strap needs the plate fed lower in the stack or a shorter ground return, and stage 1
+needs a ground plane under its devices before its loops mean what the top level's
+inductors mean; the networks are then re-tuned with `make networks`.
+
 ## Network re-tune on the redrawn core
 
 **Failure.** After lna_core and band_switch were redrawn for current density, the networks
