@@ -86,7 +86,7 @@ datasheet: deps
 	$(PYTHON) -m swelna_rf.datasheet --run $(RUN) --label "$(LABEL)"
 
 # inductance of every loop of layout/loops from Palace solves, into doc/inductance.md
-# Outside CI: the solves take about a quarter of an hour on 3 processes.
+# Outside CI: the solves took 34 minutes on 3 processes on a loaded machine.
 EM_PYTHON := python3.11
 
 build/em/venv/done: layout/em_requirements.txt

@@ -411,7 +411,13 @@ factors of 2 (`.option gminfactor=2`), left the -40 and 27 C figures unchanged w
 2e-5 dB and brought some 85 C settings through, but the whole bench still failed at
 2.375 V, 85 C in band 1 (code 3). For that setting alone, `.option noopiter` or a 0.90 V
 switch-base nodeset each converged in one operating point. Neither has been run over the
-whole bench, so the rf bench is not yet robust at 85 C at typ.
+whole bench.
+
+**Fix, as far as it was run.** The temperature-following nodesets with gmin stepped by
+factors of 2 are in the rf bench. On the redrawn core with the re-tuned networks the bench
+stopped at slow_hot without them and passes with them (rf bench and the whole sign-off run
+at c559e29: 12.73 and 12.40 dB after trim). The 3 x 3 grid at typ was not run again with the
+fix, so the three 85 C settings above are still unconfirmed.
 
 ## Band switch and driver
 
