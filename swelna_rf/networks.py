@@ -25,7 +25,7 @@ import numpy as np
 from swelna_rf import circles, measure, trim
 from swelna_rf.rfbench import (BANDS, CODES, MATCH_HALF_WIDTH, PICK_TEMP, PICK_VDD, TRANSISTOR_MARGIN_FROM,
                                UNTRIMMED, BenchError, header_at, is_pick_condition, read_columns, run_ngspice,
-                               signoff_environment)
+                               signoff_environment, sources)
 from swelna_rf.stagebench import source_elements
 
 Z0 = 50.0
@@ -244,21 +244,8 @@ def ports(nodes):
 
 
 def bias(vdd):
-    return f"""* supply, reference and trim as in the rf bench
-.param vsup={vdd} code={UNTRIMMED} band_level=0
-vsup vsrc 0 {{vsup}}
-rsup vsrc vcc 0.5
-iiref 0 iref 100u
-riref iref 0 500k
-vtrim0 t0src 0 {{vsup*(code-2*floor(code/2))}}
-vtrim1 t1src 0 {{vsup*(floor(code/2)-2*floor(code/4))}}
-vtrim2 t2src 0 {{vsup*floor(code/4)}}
-rtrim0 t0src trim0 1k
-rtrim1 t1src trim1 1k
-rtrim2 t2src trim2 1k
-vband bsrc 0 {{band_level}}
-rband bsrc band 1k
-.option rshunt=1e12
+    return f""".param vsup={vdd} code={UNTRIMMED} band_level=0
+{sources()}.option rshunt=1e12
 """
 
 

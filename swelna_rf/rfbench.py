@@ -42,17 +42,9 @@ def header_temp(header):
     return float(found[0])
 
 
-def bench_circuit(root, header, netlist, vdd, source="dc 0 ac 1", band_source="{band_level}"):
-    shift = JUNCTION_DRIFT * (header_temp(header) - NODESET_TEMP)
-    return f"""swelna rf bench
-.include {header}
-.include {netlist}
-.include {root}/spice/tline.spice
-.include {root}/spice/budgets.spice
-.include {root}/spice/swelna.spice
-.param vsup={vdd} code={UNTRIMMED} band_level=0 noise_mode=0
-
-* supply, reference, band and trim
+def sources(band_source="{band_level}"):
+    """Supply, reference, band and trim of the swelna pins, on the parameters vsup, code and band_level."""
+    return f"""* supply, reference, band and trim
 vsup vsrc 0 {{vsup}}
 rsup vsrc vcc 0.5
 iiref 0 iref 100u
@@ -65,7 +57,20 @@ vtrim2 t2src 0 {{vsup*floor(code/4)}}
 rtrim0 t0src trim0 1k
 rtrim1 t1src trim1 1k
 rtrim2 t2src trim2 1k
+"""
 
+
+def bench_circuit(root, header, netlist, vdd, source="dc 0 ac 1", band_source="{band_level}"):
+    shift = JUNCTION_DRIFT * (header_temp(header) - NODESET_TEMP)
+    return f"""swelna rf bench
+.include {header}
+.include {netlist}
+.include {root}/spice/tline.spice
+.include {root}/spice/budgets.spice
+.include {root}/spice/swelna.spice
+.param vsup={vdd} code={UNTRIMMED} band_level=0 noise_mode=0
+
+{sources(band_source)}
 xdut rfin rfout band trim0 trim1 trim2 iref vcc 0 swelna
 
 * ports for .sp, cut off by 1 Tohm in noise mode
