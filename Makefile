@@ -48,20 +48,24 @@ bench: deps netlists layout
 	signoff sim signoff/swelna.toml $(BENCH) --corner $(CORNER)
 
 # re-tune of the networks on the extracted core: measure the core at each of CORNERS, search
-# the network values, write spice/networks.spice, then run the rf bench at every locked corner;
-# values that miss a locked row, or whose run fails, are replaced by the previous ones
+# the network values for ROUNDS rounds, write spice/networks.spice, then run the rf bench at
+# every corner of CONFIRM_CORNERS; values that miss a locked row, or whose run fails, are
+# replaced by the previous ones
 CORNERS := typ slow_hot fast_cold
 CONFIRM_CORNERS := typ slow_hot slow_cold fast_cold
+ROUNDS := 12
+NETWORKS_JOBS := 3
+empty :=
+comma := ,
+corner_list = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
+
 networks: deps netlists layout
-	@mkdir -p build/networks/logs
-	printf '%s\n' $(CORNERS) | $(EACH_CORNER) 'signoff sim signoff/swelna.toml networks --corner CORNER --samples 0 -j 1 \
-		--out build/networks/measure/CORNER > build/networks/logs/measure_CORNER.txt 2>&1 \
-		|| { tail -n 20 build/networks/logs/measure_CORNER.txt; exit 1; }'
-	$(PYTHON) -m swelna_rf.networks search $(CORNERS)
-	rm -rf build/networks/confirm
-	printf '%s\n' $(CONFIRM_CORNERS) | $(EACH_CORNER) 'signoff sim signoff/swelna.toml rf --corner CORNER --samples 0 -j 1 \
-		--out build/networks/confirm/CORNER > build/networks/logs/confirm_CORNER.txt 2>&1 \
-		|| tail -n 20 build/networks/logs/confirm_CORNER.txt'
+	rm -rf build/networks/measure build/networks/confirm $(CORNERS:%=build/networks/%)
+	signoff sim signoff/swelna.toml networks --corner $(call corner_list,$(CORNERS)) --samples 0 \
+		-j $(NETWORKS_JOBS) --out build/networks/measure
+	$(PYTHON) -m swelna_rf.networks search --rounds $(ROUNDS) $(CORNERS)
+	signoff sim signoff/swelna.toml rf --corner $(call corner_list,$(CONFIRM_CORNERS)) --samples 0 \
+		-j $(NETWORKS_JOBS) --out build/networks/confirm || echo "an rf bench run failed; confirm counts it as a miss"
 	$(PYTHON) -m swelna_rf.networks confirm $(CONFIRM_CORNERS)
 
 # operating point with lna_core extracted with wire and via resistance, outside CI

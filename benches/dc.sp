@@ -34,6 +34,10 @@ rtrim2 tsrc trim2 1k
 .control
 save i(vsup) i(ve1) i(ve2) i(vl5) i(vl8) v(xcore.c1) v(xcore.c3) v(out1) v(out2) v(ibias1) v(ibias2)
 tran 1n 900n 0 2n
+
+* A meas that fails keeps the value its vector already has, here the first state's figure.
+* Every measured vector is set to this first and checked.
+let unmeasured = -1e30
 foreach state 1 2
   if $state = 1
     let from = 420n
@@ -41,6 +45,9 @@ foreach state 1 2
   else
     let from = 820n
     let to = 880n
+  end
+  foreach name supply stage1 stage2 c1 c3 o1 o2 m1 m2
+    let $name = unmeasured
   end
   meas tran supply avg i(vsup) from=$&from to=$&to > /dev/null
   meas tran stage1 avg i(ve1) from=$&from to=$&to > /dev/null
@@ -51,6 +58,13 @@ foreach state 1 2
   meas tran o2 avg v(out2) from=$&from to=$&to > /dev/null
   meas tran m1 avg v(ibias1) from=$&from to=$&to > /dev/null
   meas tran m2 avg v(ibias2) from=$&from to=$&to > /dev/null
+  foreach name supply stage1 stage2 c1 c3 o1 o2 m1 m2
+    if $name = unmeasured
+      echo "error: $name not measured from $&from to $&to s"
+      quit 1
+    end
+  end
+
   let power_mw = -vsupply * supply * 1e3
   let stage1_ma = stage1 * 1e3
   let stage2_ma = stage2 * 1e3

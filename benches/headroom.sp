@@ -31,6 +31,9 @@ rout rfout 0 50
 
 .options method=gear reltol=1e-4
 .control
+* A meas that fails keeps the value its vector already has in the plot, which inside a node
+* loop is the previous node's figure. Every measured vector is set to this first and checked.
+let unmeasured = -1e30
 let vce_max_v = 0
 let vce_noref_v = 0
 let vce_peak_v = 0
@@ -101,7 +104,12 @@ foreach order 1 2 3 4
   if tvcc < tiref
     let t = tiref - 10n
     foreach q vq1 vq2 vq3 vq4 vqm1 vqm2 vqswitch
+      let m_noref = unmeasured
       meas tran m_noref find $q at=$&t > /dev/null
+      if m_noref = unmeasured
+        echo "error: $q not measured at $&t s with iref absent"
+        quit 1
+      end
       if m_noref > vce_noref_v
         let vce_noref_v = m_noref
       end
@@ -112,7 +120,12 @@ foreach order 1 2 3 4
   foreach offset 190n 390n 590n 1190n
     let t = tsettle + $offset
     foreach q vq1 vq2 vq3 vq4 vqm1 vqm2 vqswitch
+      let m_step = unmeasured
       meas tran m_step find $q at=$&t > /dev/null
+      if m_step = unmeasured
+        echo "error: $q not measured at $&t s"
+        quit 1
+      end
       if m_step > vce_max_v
         let vce_max_v = m_step
       end
@@ -121,8 +134,14 @@ foreach order 1 2 3 4
   let t110 = tsettle + 690n
   let t90 = tsettle + 790n
   foreach q vq1 vq2 vq3 vq4 vqm1 vqm2 vqswitch
+    let m_110 = unmeasured
+    let m_90 = unmeasured
     meas tran m_110 find $q at=$&t110 > /dev/null
     meas tran m_90 find $q at=$&t90 > /dev/null
+    if m_110 = unmeasured or m_90 = unmeasured
+      echo "error: $q not measured at iref 110 or 90 uA"
+      quit 1
+    end
     if m_110 > vce_iref110_v
       let vce_iref110_v = m_110
     end

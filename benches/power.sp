@@ -34,6 +34,11 @@ foreach level 100u 90u 110u
   alterparam ilevel=$level
   reset
   tran 0.1n 800n 0 0.5n
+
+  * cleared first, since a failed meas keeps the value its vector has; an avg window past
+  * the end of the run reads 0, which the check below rejects too
+  let i_low = 0
+  let i_high = 0
   meas tran i_low avg i(vsup) from=330n to=390n > /dev/null
   meas tran i_high avg i(vsup) from=730n to=790n > /dev/null
   let p_low_mw = -vsupply * i_low * 1e3

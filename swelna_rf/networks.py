@@ -1,7 +1,7 @@
 """Re-tune of the swelna networks on the extracted core.
 
     python3 -m swelna_rf.networks measure                 (a command bench, once for each corner)
-    python3 -m swelna_rf.networks search CORNER ...       (after measure at every named corner)
+    python3 -m swelna_rf.networks search [--rounds N] CORNER ...   (after measure at every named corner)
     python3 -m swelna_rf.networks confirm CORNER ...      (after an rf bench run at every named corner)
 """
 
@@ -687,9 +687,11 @@ FIGURE_COLUMNS = ("code_low", "code_high", "s21_low_db", "s21_high_db", "balance
                   "s11_low_db", "s11_high_db", "mu_min", "mu_prime_min", "mu_min_above_20ghz")
 
 
-def search(root, names):
+def search(root, names, rounds=ROUNDS):
     if len(set(names)) != len(names) or not names:
         raise NetworkError("name each corner once")
+    if rounds < 1:
+        raise NetworkError("the search needs one round or more")
     start = read_parameters(root / PARAMETER_FILE)
     parts = split_design((root / "spice" / "swelna.spice").read_text())
     corners = [load_corner(root, name) for name in names]
@@ -717,7 +719,7 @@ def search(root, names):
     steps = {parameter.name: parameter.step for parameter in PARAMETERS if parameter.searched}
     combined = None
 
-    for round_number in range(1, ROUNDS + 1):
+    for round_number in range(1, rounds + 1):
         moves = []
         if combined is not None and key_of(combined) not in seen:
             moves.append(("combined", combined))
@@ -831,12 +833,12 @@ def confirm(root, names):
               "mu min  mu' min  mu above 20 GHz")
     lines.append(header)
     for name in names:
-        logs = sorted((root / WORK / "confirm" / name / "spec" / "rf").glob("*/command.log"))
-        if len(logs) != 1:
-            misses.append(f"{name}: {len(logs)} rf bench logs, expected one")
+        log = root / WORK / "confirm" / "spec" / "rf" / name / "command.log"
+        if not log.is_file():
+            misses.append(f"{name}: no rf bench log {log.relative_to(root)}")
             continue
         try:
-            figures = read_figures(logs[0])
+            figures = read_figures(log)
         except NetworkError as error:
             misses.append(f"{name}: {error}")
             continue
@@ -870,14 +872,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m swelna_rf.networks")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("measure")
-    for name in ("search", "confirm"):
-        commands.add_parser(name).add_argument("corners", nargs="+")
+    searching = commands.add_parser("search")
+    searching.add_argument("--rounds", type=int, default=ROUNDS)
+    searching.add_argument("corners", nargs="+")
+    commands.add_parser("confirm").add_argument("corners", nargs="+")
     arguments = parser.parse_args(argv)
     root = pathlib.Path.cwd()
     if arguments.command == "measure":
         measure_corner()
     elif arguments.command == "search":
-        search(root, arguments.corners)
+        search(root, arguments.corners, arguments.rounds)
     else:
         confirm(root, arguments.corners)
 

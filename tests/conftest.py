@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -34,3 +36,19 @@ def write_touchstone(generated):
         return path
 
     return write
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    """The committed and changed files of the project, copied to a folder of their own."""
+    root = Path(__file__).parents[1]
+    listing = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
+                             cwd=root, capture_output=True, check=True).stdout
+    copy = tmp_path / "project"
+    for name in filter(None, listing.decode().split("\0")):
+        source = root / name
+        if source.is_file():
+            target = copy / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target)
+    return copy

@@ -145,7 +145,7 @@ def test_failed_rf_run_restores_the_previous_values(tmp_path):
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "swelna.limits.toml", tmp_path / "signoff")
     work = tmp_path / "build" / "networks"
-    log = work / "confirm" / "typ" / "spec" / "rf" / "typ" / "command.log"
+    log = work / "confirm" / "spec" / "rf" / "typ" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text("rf bench failed: ngspice reported an error\n")
     (tmp_path / "spice").mkdir()
