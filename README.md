@@ -137,8 +137,15 @@ level still carries the 3 pH strap budgets of `spice/budgets.spice`, which the c
 estimates of `layout/straps.py` check in `make layout`, because the solved switch strap
 (4.88 pH) and the stage-1 loops are not yet carried; `signoff/pending` says why.
 `make resistance CORNER=typ` runs the operating point with lna_core extracted with
-resistance, and `make networks CORNERS="typ slow_hot fast_cold"` re-tunes the networks on
-the extracted core and writes `spice/networks.spice`.
+resistance.
+
+`make networks` re-tunes the networks on the extracted core and writes
+`spice/networks.spice`. It measures the core at the corners of `CORNERS` (typ, slow_hot and
+fast_cold by default), searches the network values for `ROUNDS` rounds (12), and runs the rf
+bench at the corners of `CONFIRM_CORNERS` (the four locked corners). Values that miss a
+locked rf row there are replaced by the previous ones. A full re-tune takes about 15
+minutes. The unit tests run a short re-tune on a copy of the project
+(`make networks CORNERS=typ CONFIRM_CORNERS=typ ROUNDS=1`, 25 candidates, about 70 s).
 
 `doc/lna_core_layout.png` and `doc/band_switch_layout.png` are drawn from the built GDS by
 `layout/picture.py`.

@@ -563,3 +563,35 @@ than 5%.
 procedure keeps the balanced pair of highest gain, so a fast part runs near its highest
 gain. A procedure that stops at a gain target would trade that gain for P1dB; it is not
 built.
+
+## Failed measures in the benches
+
+**Failure.** The headroom bench reads every npn's Vce with one measured vector inside a node
+loop, and the dc bench reads two states with the same vectors. A meas that finds nothing
+leaves its vector as it was in the plot, so a reading that misses would repeat the previous
+node's or the previous state's figure.
+**Cause.** ngspice keeps the old value of a vector when its meas fails. Across plots the
+vector is gone instead (each transient of the power bench starts a new plot), and an avg
+window past the end of a run is clipped and reads 0 rather than failing (ngspice 45, tried
+on a small deck).
+**Fix.** Each measured vector is set to a value its check rejects right before its meas,
+and the bench stops with an error naming the node and the time when that value is still
+there: -1e30 in the headroom and dc benches, 0 A in the power bench, whose check refuses a
+supply power under 1 mW. A copy of the headroom bench with one reading 1590 ns after the
+settling time, past the end of each run, now stops at its first reading ('error: vq1 not
+measured at 2.09E-06 s', 8 s on the schematic at typ, 85 C). The unpatched bench with the
+same reading ran to the end (31 s) and was voided only by signoff's own check of failed
+measures. `tests/test_bench_copies.py` applies that patch to a copy of the project and
+runs it.
+
+## make networks from a clean clone
+
+**Failure.** `make networks` stopped at once ('not found', Error 127) after the networks
+bench moved into the sign-off configuration.
+**Cause.** That change deleted the definition of the per-corner loop that the recipe still
+called, and no test ran the target.
+**Fix.** The recipe runs one `signoff sim` for all measuring corners and one for all
+confirming corners, and takes the number of search rounds as `ROUNDS`. A unit test runs
+`make networks CORNERS=typ CONFIRM_CORNERS=typ ROUNDS=1` on a copy of the project: it
+measured the core, predicted 25 candidates, kept the committed values and confirmed every
+locked rf row at typ in 80 s, layout included.
