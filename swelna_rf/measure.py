@@ -52,6 +52,19 @@ def read_network(path):
     return network
 
 
+def network_from(frequency_hz, s):
+    """Two-port from frequencies in hertz and S matrices (points x 2 x 2) held in memory."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    s = np.asarray(s, dtype=complex)
+    if frequency_hz.ndim != 1 or len(frequency_hz) == 0 or s.shape != (len(frequency_hz), 2, 2):
+        raise MeasurementError(f"S matrices of shape {s.shape} do not fit {frequency_hz.shape} frequencies")
+    if not np.all(np.isfinite(frequency_hz)) or not np.all(np.isfinite(s)):
+        raise MeasurementError("non-finite frequency or S-parameter values")
+    if np.any(np.diff(frequency_hz) <= 0):
+        raise MeasurementError("frequencies do not rise strictly")
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency_hz, unit="hz"), s=s)
+
+
 def _port_index(port):
     if port not in (1, 2):
         raise MeasurementError(f"port {port} does not exist on a two-port")
@@ -110,6 +123,64 @@ def worst_db(network, i, j, f_lo, f_hi):
     row, column = _port_index(i), _port_index(j)
     _, s = _window(network, f_lo, f_hi)
     return float(np.max(_db(s[:, row, column])))
+
+
+def ripple_db(network, i, j, f_lo, f_hi):
+    """Highest less lowest |Sij| in dB over a window, ends included."""
+    row, column = _port_index(i), _port_index(j)
+    frequencies, s = _window(network, f_lo, f_hi)
+    inside = (network.f >= f_lo - FREQUENCY_TOLERANCE_HZ) & (network.f <= f_hi + FREQUENCY_TOLERANCE_HZ)
+    points = np.count_nonzero(inside)
+    if points < 3:
+        raise MeasurementError(
+            f"{points} simulated points from {f_lo:.6g} to {f_hi:.6g} Hz, three or more needed for a ripple"
+        )
+    values = _db(s[:, row, column])
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"|S{i}{j}| vanishes between {f_lo:.6g} and {f_hi:.6g} Hz")
+    return float(np.max(values) - np.min(values))
+
+
+def _falls_to(frequencies, values, level):
+    """First frequency, walking away from the first point, where values fall to level."""
+    for k in range(1, len(values)):
+        if values[k] <= level:
+            step = (level - values[k - 1]) / (values[k] - values[k - 1])
+            return float(frequencies[k - 1] + step * (frequencies[k] - frequencies[k - 1]))
+    return None
+
+
+def bandwidth_3db(network, i, j, centre):
+    """(lower, upper, width) where |Sij| first falls 3 dB below its value at the centre on either side,
+    linear in dB between grid points."""
+    row, column = _port_index(i), _port_index(j)
+    reference = float(_db(_s_at(network, centre)[0, row, column]))
+    if not np.isfinite(reference):
+        raise MeasurementError(f"|S{i}{j}| vanishes at the centre {centre:.6g} Hz")
+    level = reference - 3.0
+    values = _db(network.s[:, row, column])
+
+    below = network.f < centre - FREQUENCY_TOLERANCE_HZ
+    above = network.f > centre + FREQUENCY_TOLERANCE_HZ
+    lower = _falls_to(np.concatenate(([centre], network.f[below][::-1])),
+                      np.concatenate(([reference], values[below][::-1])), level)
+    upper = _falls_to(np.concatenate(([centre], network.f[above])),
+                      np.concatenate(([reference], values[above])), level)
+    for edge, side, end in ((lower, "below", network.f[0]), (upper, "above", network.f[-1])):
+        if edge is None:
+            raise MeasurementError(
+                f"|S{i}{j}| does not fall 3 dB {side} {centre:.6g} Hz before the sweep ends at {end:.6g} Hz"
+            )
+    return lower, upper, upper - lower
+
+
+def peak_db(network, i, j, f_lo, f_hi):
+    """(highest |Sij| in dB, its frequency) over a window, ends included."""
+    row, column = _port_index(i), _port_index(j)
+    frequencies, s = _window(network, f_lo, f_hi)
+    values = _db(s[:, row, column])
+    index = int(np.argmax(values))
+    return float(values[index]), float(frequencies[index])
 
 
 def _geometric(s, port):

@@ -8,12 +8,16 @@ import pytest
 
 from swelna_rf.measure import (
     MeasurementError,
+    bandwidth_3db,
     mu,
     mu_min,
     mu_prime,
     mu_prime_min,
+    network_from,
     nf_db,
+    peak_db,
     read_network,
+    ripple_db,
     s_db,
     worst_db,
 )
@@ -164,3 +168,144 @@ def test_bad_file(generated, name, text, message):
     path.write_text(text)
     with pytest.raises(MeasurementError, match=re.escape(name) + ".*" + message):
         read_network(path)
+
+
+# channel flatness and bandwidth
+
+def response(frequencies_ghz, gains_db):
+    s = np.zeros((len(frequencies_ghz), 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.1
+    s[:, 1, 1] = 0.2
+    s[:, 0, 1] = 0.01
+    s[:, 1, 0] = 10 ** (np.asarray(gains_db, dtype=float) / 20)
+    return s
+
+
+def single_tuned(frequencies_ghz, centre_ghz, q):
+    f = np.asarray(frequencies_ghz)
+    s = response(f, np.zeros(len(f)))
+    s[:, 1, 0] = 10.0 / (1 + 1j * q * (f / centre_ghz - centre_ghz / f))
+    return s
+
+
+def test_bandwidth_of_a_single_tuned_response(write_touchstone):
+    # |S21| is 3 dB down where Q (f/f0 - f0/f) = +-a, a = sqrt(10^0.3 - 1), so the edges lie a f0/Q apart
+    frequencies = np.round(np.arange(80.0, 160.001, 0.1), 6)
+    network = read_network(write_touchstone("tuned.s2p", frequencies, single_tuned(frequencies, 120.0, 12.0)))
+
+    lower, upper, width = bandwidth_3db(network, 2, 1, 120 * GHZ)
+    a = math.sqrt(10**0.3 - 1)
+    half = a / (2 * 12.0)
+    assert width == pytest.approx(a * 10 * GHZ, abs=0.005 * GHZ)
+    assert lower == pytest.approx(120 * GHZ * (math.sqrt(1 + half**2) - half), abs=0.005 * GHZ)
+    assert upper == pytest.approx(120 * GHZ * (math.sqrt(1 + half**2) + half), abs=0.005 * GHZ)
+    assert peak_db(network, 2, 1, 80 * GHZ, 160 * GHZ) == (pytest.approx(20.0, abs=1e-3), pytest.approx(120 * GHZ))
+
+
+def test_bandwidth_is_taken_from_the_centre_not_the_peak(write_touchstone):
+    # 3 dB below the 17 dB at 114 GHz lies sqrt(18) GHz either side of the peak at 117 GHz
+    frequencies = np.arange(100.0, 131.0, 1.0)
+    gains = 20 - (frequencies - 117) ** 2 / 3
+    network = read_network(write_touchstone("offset.s2p", frequencies, response(frequencies, gains)))
+
+    lower, upper, width = bandwidth_3db(network, 2, 1, 114 * GHZ)
+    assert lower == pytest.approx((117 - math.sqrt(18)) * GHZ, abs=0.05 * GHZ)
+    assert upper == pytest.approx((117 + math.sqrt(18)) * GHZ, abs=0.05 * GHZ)
+    assert width == pytest.approx(upper - lower)
+
+
+TILT_GHZ = np.arange(110.0, 131.0, 1.0)
+
+
+@pytest.mark.parametrize("slope_db_per_ghz", [1.0, -1.0], ids=["rising", "falling"])
+def test_tilted_response(write_touchstone, slope_db_per_ghz):
+    # falling 1 dB/GHz on the steep side and 0.5 dB/GHz on the other, so the edges lie 3 and 6 GHz out
+    steep, gentle = abs(slope_db_per_ghz), abs(slope_db_per_ghz) / 2
+    offset = TILT_GHZ - 120
+    if slope_db_per_ghz > 0:
+        gains = np.where(offset < 0, steep * offset, -gentle * offset)
+    else:
+        gains = np.where(offset < 0, gentle * offset, -steep * offset)
+    network = read_network(write_touchstone("tilted.s2p", TILT_GHZ, response(TILT_GHZ, gains)))
+
+    lower, upper, width = bandwidth_3db(network, 2, 1, 120 * GHZ)
+    expected = (117, 126) if slope_db_per_ghz > 0 else (114, 123)
+    assert (lower, upper) == (pytest.approx(expected[0] * GHZ), pytest.approx(expected[1] * GHZ))
+    assert width == pytest.approx(9 * GHZ)
+    # over 119 to 121 GHz the gain runs from -1 to 0 and back to -0.5 dB, or the mirror of it
+    assert ripple_db(network, 2, 1, 119 * GHZ, 121 * GHZ) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("slope_db_per_ghz", [2.0, -2.0], ids=["rising", "falling"])
+def test_ripple_of_a_ramp(write_touchstone, slope_db_per_ghz):
+    network = read_network(write_touchstone("ramp_db.s2p", TILT_GHZ,
+                                            response(TILT_GHZ, slope_db_per_ghz * (TILT_GHZ - 120))))
+    assert ripple_db(network, 2, 1, 119 * GHZ, 121 * GHZ) == pytest.approx(4.0, abs=1e-9)
+    assert ripple_db(network, 2, 1, 118 * GHZ, 122 * GHZ) == pytest.approx(8.0, abs=1e-9)
+
+
+def test_flat_response(write_touchstone):
+    network = read_network(write_touchstone("flat.s2p", TILT_GHZ, response(TILT_GHZ, np.full(len(TILT_GHZ), 15.0))))
+
+    assert ripple_db(network, 2, 1, 119 * GHZ, 121 * GHZ) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasurementError, match="does not fall 3 dB below"):
+        bandwidth_3db(network, 2, 1, 120 * GHZ)
+
+
+def test_a_response_falling_on_one_side_only_is_undecided(write_touchstone):
+    gains = np.minimum(0.0, 120 - TILT_GHZ)
+    network = read_network(write_touchstone("shelf.s2p", TILT_GHZ, response(TILT_GHZ, gains)))
+    with pytest.raises(MeasurementError, match="below 1.2e\\+11 Hz before the sweep ends at 1.1e\\+11"):
+        bandwidth_3db(network, 2, 1, 120 * GHZ)
+    network = read_network(write_touchstone("shelf_mirrored.s2p", TILT_GHZ, response(TILT_GHZ, gains[::-1])))
+    with pytest.raises(MeasurementError, match="above 1.2e\\+11 Hz before the sweep ends at 1.3e\\+11"):
+        bandwidth_3db(network, 2, 1, 120 * GHZ)
+
+
+def test_ripple_window_needs_three_points(write_touchstone):
+    network = read_network(write_touchstone("coarse.s2p", TILT_GHZ, response(TILT_GHZ, TILT_GHZ - 120)))
+    assert ripple_db(network, 2, 1, 119 * GHZ, 121 * GHZ) == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(MeasurementError, match="2 simulated points"):
+        ripple_db(network, 2, 1, 119.5 * GHZ, 121 * GHZ)
+    with pytest.raises(MeasurementError, match="1 simulated points"):
+        ripple_db(network, 2, 1, 119.5 * GHZ, 120.5 * GHZ)
+
+
+def test_bad_windows_and_centres_fail(write_touchstone):
+    network = read_network(write_touchstone("ramp_bad.s2p", TILT_GHZ, response(TILT_GHZ, -abs(TILT_GHZ - 120))))
+    with pytest.raises(MeasurementError, match="empty window"):
+        ripple_db(network, 2, 1, 121 * GHZ, 119 * GHZ)
+    with pytest.raises(MeasurementError, match="outside"):
+        ripple_db(network, 2, 1, 129 * GHZ, 131 * GHZ)
+    for centre in (135 * GHZ, float("nan")):
+        with pytest.raises(MeasurementError):
+            bandwidth_3db(network, 2, 1, centre)
+    with pytest.raises(MeasurementError, match="port 3"):
+        bandwidth_3db(network, 3, 1, 120 * GHZ)
+
+
+def test_vanishing_transmission_fails(write_touchstone):
+    s = response(TILT_GHZ, np.zeros(len(TILT_GHZ)))
+    s[10, 1, 0] = 0.0
+    network = read_network(write_touchstone("null.s2p", TILT_GHZ, s))
+    with pytest.raises(MeasurementError, match="vanishes"):
+        ripple_db(network, 2, 1, 119 * GHZ, 121 * GHZ)
+    with pytest.raises(MeasurementError, match="vanishes"):
+        bandwidth_3db(network, 2, 1, 120 * GHZ)
+
+
+@pytest.mark.parametrize("frequencies, s", [
+    ([119e9, 120e9, 121e9], np.zeros((2, 2, 2))),
+    ([119e9, 121e9, 120e9], np.zeros((3, 2, 2))),
+    ([119e9, 120e9, float("nan")], np.zeros((3, 2, 2))),
+    ([], np.zeros((0, 2, 2))),
+], ids=["short", "unordered", "nan", "empty"])
+def test_network_from_arrays_refuses_garbled_input(frequencies, s):
+    with pytest.raises(MeasurementError):
+        network_from(frequencies, s)
+
+
+def test_network_from_arrays_measures_as_a_file(write_touchstone):
+    s = response(TILT_GHZ, 2.0 * (TILT_GHZ - 120))
+    network = network_from(TILT_GHZ * GHZ, s)
+    assert ripple_db(network, 2, 1, 119 * GHZ, 121 * GHZ) == pytest.approx(4.0, abs=1e-9)
