@@ -1,4 +1,4 @@
-"""rf bench: trim search, S-parameters from 1 to 200 GHz and noise figure of swelna.
+"""rf bench: trim search, S-parameters from 1 to 200 GHz and over each channel, and noise figure of swelna.
 
 Run by signoff as a command bench from the project root, once for each corner and
 mismatch sample. Simulates, then prints each figure as 'name = value'.
@@ -22,6 +22,8 @@ PICK_TEMP = 27
 PICK_VDD = 2.5
 SP_POINTS = 200
 MATCH_HALF_WIDTH = 2e9
+CHANNEL_HALF_WIDTH = 1e9
+CHANNEL_POINTS = 21
 TRANSISTOR_MARGIN_FROM = 20e9
 NOISE_FROM = 100e9
 NOISE_TO = 160e9
@@ -144,6 +146,26 @@ def noise_control(vdd, band, code):
                       "setplot previous",
                       f"wrdata noise_sweep_b{band}.txt inoise_spectrum",
                       "quit", ".endc", ".end", ""])
+
+
+def channel_control(vdd, codes):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let Rbase = 50"]
+    for band, centre in BANDS.items():
+        lines += [f"alterparam code={codes[band]}",
+                  f"alterparam band_level={vdd * band}",
+                  "alterparam noise_mode=0",
+                  "reset",
+                  f"sp lin {CHANNEL_POINTS} {centre - CHANNEL_HALF_WIDTH:.6g} {centre + CHANNEL_HALF_WIDTH:.6g}",
+                  "let Rbase = 50",
+                  f"wrs2p channel_b{band}.s2p"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def channel_run(folder, circuit, vdd, codes):
+    """Both bands at their picked codes on a fine grid over the channel, from a deck of their own."""
+    run_ngspice(folder, "channel.sp", circuit + channel_control(vdd, codes))
+    return {band: measure.read_network(folder / f"channel_b{band}.s2p") for band in BANDS}
 
 
 def run_ngspice(folder, name, text):
@@ -277,6 +299,21 @@ def main():
     figures["nf_high_db"] = noise[1, codes[1]]
     figures["s11_low_db"] = match(0, codes[0])
     figures["s11_high_db"] = match(1, codes[1])
+
+    # flatness over the channel, bandwidth and peak from the whole sweep
+    channel = channel_run(folder, circuit, vdd, codes)
+    for band, centre in BANDS.items():
+        word = "low" if band == 0 else "high"
+        network = networks[band, codes[band]]
+        figures[f"ripple_{word}_db"] = measure.ripple_db(channel[band], 2, 1, centre - CHANNEL_HALF_WIDTH,
+                                                         centre + CHANNEL_HALF_WIDTH)
+        lower, upper, width = measure.bandwidth_3db(network, 2, 1, centre)
+        figures[f"bw3db_{word}_ghz"] = width / 1e9
+        figures[f"f3db_{word}_lower_ghz"] = lower / 1e9
+        figures[f"f3db_{word}_upper_ghz"] = upper / 1e9
+        peak, peak_frequency = measure.peak_db(network, 2, 1, network.f[0], network.f[-1])
+        figures[f"peak_{word}_db"] = peak
+        figures[f"peak_{word}_ghz"] = peak_frequency / 1e9
 
     # stability over every code and both bands
     worst_mu = min((measure.mu_min(networks[key], 1e9, 200e9) + key for key in networks))

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from swelna_rf.rfbench import BenchError, bench_circuit, header_at, header_temp
+from swelna_rf.rfbench import BenchError, bench_circuit, channel_control, header_at, header_temp
 
 HEADER = "* typ\n.option seed=1 reltol=1e-4\n.temp 27.0\n.param vdd=2.5\n"
 
@@ -51,3 +51,13 @@ def test_switch_nodesets_carry_the_junction_shift(generated):
                             "cells.spice", 2.5)
     for node in ("xdut.xismn.drive", "xdut.xismn.ctl"):
         assert re.search(rf"v\({re.escape(node)}\)=\{{band_level > 0\.5 \? 0\.97\+vjunction : 0\}}", circuit)
+
+
+def test_channel_deck_sweeps_each_band_at_its_picked_code():
+    text = channel_control(2.5, {0: 7, 1: 2})
+    assert re.findall(r"^alterparam code=(\d+)$", text, flags=re.MULTILINE) == ["7", "2"]
+    assert re.findall(r"^alterparam band_level=(\S+)$", text, flags=re.MULTILINE) == ["0.0", "2.5"]
+    sweeps = re.findall(r"^sp lin (\d+) (\S+) (\S+)$", text, flags=re.MULTILINE)
+    assert [(int(points), float(start), float(stop)) for points, start, stop in sweeps] == [
+        (21, 119e9, 121e9), (21, 139e9, 141e9)]
+    assert re.findall(r"^wrs2p (\S+)$", text, flags=re.MULTILINE) == ["channel_b0.s2p", "channel_b1.s2p"]
