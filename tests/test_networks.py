@@ -154,3 +154,84 @@ def test_failed_rf_run_restores_the_previous_values(tmp_path):
     with pytest.raises(NetworkError):
         networks.confirm(tmp_path, ["typ"])
     assert (tmp_path / "spice" / "networks.spice").read_text() == (work / "previous.spice").read_text()
+
+
+# objective
+
+def corner_figures(**changes):
+    figures = {"s21_low_db": 12.0, "s21_high_db": 12.2, "s11_low_db": -12.0, "s11_high_db": -11.5,
+               "nf_low_model_db": 5.0, "nf_high_model_db": 5.2, "balance_db": 0.2, "mu_min": 1.003,
+               "mu_prime_min": 1.003, "mu_min_above_20ghz": 1.1, "ripple_low_db": 0.6, "ripple_high_db": 0.8}
+    figures.update(changes)
+    figures["s21_min_db"] = min(figures["s21_low_db"], figures["s21_high_db"])
+    return figures
+
+
+START = {"typ": corner_figures(), "slow_hot": corner_figures()}
+
+
+def score(**changes_by_corner):
+    figures = {name: corner_figures(**changes_by_corner.get(name, {})) for name in START}
+    return networks.judge(figures, START)
+
+
+def test_ripple_at_or_below_its_aim_costs_nothing():
+    flat, _ = score()
+    assert score(typ={"ripple_low_db": networks.RIPPLE_AIM_DB})[0] == pytest.approx(flat)
+    assert score(typ={"ripple_low_db": 0.0}, slow_hot={"ripple_high_db": 0.1})[0] == pytest.approx(flat)
+
+
+def test_ripple_above_its_aim_costs_its_weight_for_each_db():
+    flat, _ = score()
+    assert networks.RIPPLE_AIM_DB == 1.0
+    assert flat - score(typ={"ripple_low_db": 2.0})[0] == pytest.approx(networks.RIPPLE_WEIGHT * 1.0)
+    assert flat - score(slow_hot={"ripple_high_db": 1.5})[0] == pytest.approx(networks.RIPPLE_WEIGHT * 0.5)
+    # every band at every corner counts
+    both = score(typ={"ripple_low_db": 2.0, "ripple_high_db": 1.5}, slow_hot={"ripple_low_db": 3.0})
+    assert flat - both[0] == pytest.approx(networks.RIPPLE_WEIGHT * 3.5)
+    assert both[1] == 0.0
+
+
+def test_ripple_never_outweighs_a_broken_margin():
+    rippled, violation = score(typ={"ripple_low_db": 20.0, "ripple_high_db": 20.0},
+                               slow_hot={"ripple_low_db": 20.0, "ripple_high_db": 20.0})
+    assert violation == 0.0
+    flat_but_low, violation = score(typ={"s21_low_db": networks.GAIN_FLOOR_DB - 0.01, "ripple_low_db": 0.0})
+    assert violation == pytest.approx(0.01)
+    assert rippled > flat_but_low
+
+
+def test_a_db_of_gain_outweighs_a_db_of_ripple():
+    # one dB of ripple over the aim is worth less than one dB of gain below the cap
+    assert score(typ={"s21_low_db": 11.0, "ripple_low_db": 1.0})[0] < score(typ={"ripple_low_db": 2.0})[0]
+
+
+def test_figures_without_a_ripple_fail():
+    figures = {name: corner_figures() for name in START}
+    del figures["slow_hot"]["ripple_high_db"]
+    with pytest.raises(KeyError):
+        networks.judge(figures, START)
+
+
+def test_summary_shows_the_ripple():
+    values_start = values()
+    figures = {name: dict(corner_figures(ripple_low_db=1.87, ripple_high_db=0.55), code_low=7, code_high=4,
+                          s21_low_untrimmed_db=11.0, s21_high_untrimmed_db=12.0) for name in START}
+    text = networks.summary(list(START), values_start, figures, values_start, figures, 1)
+    header = next(line for line in text.splitlines() if line.startswith("corner"))
+    row = next(line for line in text.splitlines() if line.startswith("typ        start"))
+    assert row[header.index("ripple"):].split()[:2] == ["1.87", "0.55"]
+
+
+def test_confirm_misses_a_run_without_ripple(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "swelna.limits.toml", tmp_path / "signoff")
+    log = tmp_path / "build" / "networks" / "confirm" / "typ" / "spec" / "rf" / "typ" / "command.log"
+    log.parent.mkdir(parents=True)
+    figures = dict(corner_figures(), code_low=7, code_high=4, s21_low_untrimmed_db=11.0, s21_high_untrimmed_db=12.0,
+                   nf_low_db=5.8, nf_high_db=6.1)
+    del figures["ripple_high_db"]
+    log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    with pytest.raises(NetworkError):
+        networks.confirm(tmp_path, ["typ"])
+    assert "printed no 'ripple_high_db'" in (tmp_path / "build" / "networks" / "confirm.txt").read_text()
