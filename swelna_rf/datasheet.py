@@ -39,6 +39,8 @@ PNG = {
 LAYOUT_PICTURES = ("lna_core_layout.png", "band_switch_layout.png")
 
 BANDS = {0: "120 GHz", 1: "140 GHz"}
+CENTRES_GHZ = {0: 120.0, 1: 140.0}
+CHANNEL_HALF_WIDTH_GHZ = 1.0
 BAND_WORDS = {0: "low", 1: "high"}
 CODES = range(8)
 UNTRIMMED = 4
@@ -47,6 +49,9 @@ SWITCH_DEVICES = 3
 
 RF_FIGURES = ["code_low", "code_high", "s21_low_db", "s21_high_db", "s21_low_untrimmed_db",
               "s21_high_untrimmed_db", "nf_low_db", "nf_high_db", "nf_low_untrimmed_db", "nf_high_untrimmed_db"]
+CHANNEL_FIGURES = [name for word in BAND_WORDS.values()
+                   for name in (f"bw3db_{word}_ghz", f"f3db_{word}_lower_ghz", f"f3db_{word}_upper_ghz",
+                                f"peak_{word}_ghz")]
 MODEL_FIGURES = ["s21_error_db", "p1db_low_dbm", "p1db_high_dbm", "settle_rise_ns", "settle_fall_ns"]
 BIAS_FIGURES = ["wake_iref_ua", "sleep_iref_ua"]
 POWER_FIGURES = ["power_mw", "power_iref90_mw", "power_iref110_mw"]
@@ -55,6 +60,8 @@ PARAMETER_FIELDS = ["gain_max_db", "knee_code", "detune_db", "nf_db", "vsat_v", 
 
 # the model bench rounds what it prints and writes, so its files agree to this much
 AGREEMENT_TOLERANCE_DB = 0.01
+# the rf bench prints six digits, so a bandwidth and its edges agree to this much
+BANDWIDTH_TOLERANCE_GHZ = 0.005
 
 DIGITS = {"dB": 2, "dBm": 1, "mW": 1, "V": 3, "uA": 1, "mA": 2, "ns": 2, "ps": 1, "codes": 2, "": 4}
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
@@ -574,6 +581,52 @@ class Datasheet:
             f"held, so the corners away from {self.typical.name} show what one trim at production test "
             f"delivers. Code {UNTRIMMED} is the untrimmed default.")
 
+    def channel(self, summaries):
+        source = self.sources("rf")
+        figures = {}
+        for corner in self.config.corners:
+            folder = self.bench_folder("rf", corner)
+            own = figures[corner.name] = read_figures(folder / "command.log", CHANNEL_FIGURES)
+            for band, word in BAND_WORDS.items():
+                lower, upper = own[f"f3db_{word}_lower_ghz"], own[f"f3db_{word}_upper_ghz"]
+                width = own[f"bw3db_{word}_ghz"]
+                if not lower < CENTRES_GHZ[band] < upper:
+                    raise DatasheetError(f"{folder}: 3-dB edges {lower:g} and {upper:g} GHz do not enclose "
+                                         f"{CENTRES_GHZ[band]:g} GHz")
+                if abs(upper - lower - width) > BANDWIDTH_TOLERANCE_GHZ:
+                    raise DatasheetError(f"{folder}: bw3db_{word}_ghz {width:g} disagrees with its edges "
+                                         f"{lower:g} and {upper:g} GHz")
+
+        def spread(name, digits):
+            values = [figures[corner.name][name] for corner in self.config.corners]
+            return [f"{value:.{digits}f}" for value in (min(values), figures[self.typical.name][name], max(values))]
+
+        lines = []
+        for band, word in BAND_WORDS.items():
+            ripple = needed(summaries, f"ripple_{word}")
+            centre = CENTRES_GHZ[band]
+            lines.append([f"gain ripple, {centre - CHANNEL_HALF_WIDTH_GHZ:g} to {centre + CHANNEL_HALF_WIDTH_GHZ:g} GHz",
+                          conditions_text(ripple.row, self.config, self.typical),
+                          show(ripple.least.value, ripple.row.unit), show(ripple.typical.value, ripple.row.unit),
+                          show(ripple.greatest.value, ripple.row.unit), ripple.row.unit, ripple.source])
+            # the peak is a point of the 1 GHz grid, the edges are interpolated
+            for label, name, digits in (("3-dB bandwidth", f"bw3db_{word}_ghz", 2),
+                                        ("lower 3-dB edge", f"f3db_{word}_lower_ghz", 2),
+                                        ("upper 3-dB edge", f"f3db_{word}_upper_ghz", 2),
+                                        ("gain peak", f"peak_{word}_ghz", 0)):
+                lines.append([f"{label}, {BANDS[band]} band", "every corner", *spread(name, digits), "GHz", source])
+        self.fields["channel_table"] = table(
+            ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source"], lines)
+        self.fields["channel_note"] = (
+            f"A channel is up to {2 * CHANNEL_HALF_WIDTH_GHZ:g} GHz wide. The gain ripple is the highest less the "
+            f"lowest |S21| from {CHANNEL_HALF_WIDTH_GHZ:g} GHz below to {CHANNEL_HALF_WIDTH_GHZ:g} GHz above the "
+            "band centre, from a sweep of 21 points at the band's picked code, and its stretch rows aim at 1 dB. "
+            "The 3-dB edges are the frequencies on either side of the band centre where |S21| at the picked code "
+            "first falls 3 dB below its value at the centre, interpolated between the points of the 1 to 200 GHz "
+            "sweep, which lie 1 GHz apart. They are therefore measured from the centre and not from the gain "
+            "peak, whose frequency is the point of that sweep with the highest |S21|. Min and Max run over the "
+            f"corners, and Typ is the value at the {self.typical.name} corner.")
+
     def curves(self, staging):
         folder = self.bench_folder("rf", self.typical)
         source = self.sources("rf")
@@ -788,6 +841,7 @@ class Datasheet:
         self.attempt(self.bias)
         self.attempt(self.iref)
         if summaries:
+            self.attempt(self.channel, summaries)
             self.attempt(self.powerup, summaries)
             self.attempt(self.switch, summaries)
         self.read_model()

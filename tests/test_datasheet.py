@@ -91,14 +91,18 @@ def test_record_beside_the_datasheet(case, capsys):
 
 
 def test_committed_record_gives_the_committed_table():
-    # the datasheet in doc/ must show, row by row, what its committed record of the run holds
+    # the datasheet in doc/ must show, row by row, what its committed record of the run holds; a project
+    # row added since that run has no value in it, but every locked row must
     config = datasheet.load_config(ROOT / "signoff" / "swelna.toml", ROOT)
+    locked = datasheet.load_config(ROOT / "signoff" / "swelna.limits.toml", ROOT)
     typical = datasheet.typical_corner(config)
     path = ROOT / "doc" / datasheet.RECORD
     assert path.read_text().startswith(datasheet.RECORD_HEAD + "sign-off run")
     values = datasheet.read_values(path, config)
+    recorded = {value.row for value in values}
+    assert {row.name for row in locked.rows} <= recorded
     shown = electrical_rows((ROOT / "doc" / datasheet.DATASHEET).read_text())
-    for row in config.rows:
+    for row in (row for row in config.rows if row.name in recorded):
         summary = summarize(row, values, typical, "extracted")
         cells = shown[row.about]
         assert [cells["min"], cells["typ"], cells["max"]] == [
@@ -127,6 +131,53 @@ def test_min_typ_max_in_the_table(case, capsys):
     peak = rows["highest collector-emitter voltage at any time, both power-up orders"]
     assert (peak["min"], peak["typ"], peak["max"]) == ("1.298", "1.370", "1.379")
     assert peak["conditions"] == "vcc 2.625 V, -40 and 85 C, every corner"
+
+
+def channel_rows(text):
+    section = text.split("### Channel flatness and bandwidth", 1)[1].split("\n\n", 2)[2].split("\n\n", 1)[0]
+    rows = {}
+    for line in section.splitlines()[2:]:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+        rows[cells[0]] = dict(zip(["conditions", "min", "typ", "max", "unit", "source"], cells[1:]))
+    return rows
+
+
+def test_channel_table(case, capsys):
+    code, output = generate(case, capsys)
+    assert code == 0, output.err
+    rows = channel_rows((case / "doc" / datasheet.DATASHEET).read_text())
+
+    # ripple comes from values.csv, typ the greater at the low band and the lesser at the high band
+    low = rows["gain ripple, 119 to 121 GHz"]
+    assert (low["min"], low["typ"], low["max"], low["unit"]) == ("0.64", "0.82", "0.82", "dB")
+    high = rows["gain ripple, 139 to 141 GHz"]
+    assert (high["min"], high["typ"], high["max"]) == ("0.38", "0.47", "0.47")
+    assert low["source"] == "extracted"
+
+    # bandwidth and its edges come from the rf bench at each corner
+    width = rows["3-dB bandwidth, 120 GHz band"]
+    assert (width["min"], width["typ"], width["max"], width["unit"]) == ("13.42", "13.42", "15.87", "GHz")
+    assert (rows["lower 3-dB edge, 120 GHz band"]["min"], rows["lower 3-dB edge, 120 GHz band"]["typ"]) == (
+        "112.85", "114.31")
+    upper = rows["upper 3-dB edge, 140 GHz band"]
+    assert (upper["min"], upper["typ"], upper["max"]) == ("151.30", "151.30", "151.89")
+    assert rows["gain peak, 140 GHz band"]["typ"] == "143"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("bw3db_low_ghz = 15.8702", "bw3db_low_ghz = 7.9351", ["bw3db_low_ghz 7.9351 disagrees"]),
+    ("f3db_high_lower_ghz = 131.768", "f3db_high_lower_ghz = 141.768", ["do not enclose 140 GHz"]),
+    ("f3db_low_upper_ghz = 128.723", "f3db_low_uper_ghz = 128.723", ["no figure f3db_low_upper_ghz"]),
+    ("peak_high_ghz = 142", "peak_high_ghz = 14x2", ["is not a number"]),
+])
+def test_garbled_bandwidth_fails(case, capsys, old, new, words):
+    edit(case / "run/swelna/spec/rf/slow_hot/command.log", old, new)
+    assert_fails(case, capsys, "slow_hot", *words)
+
+
+def test_missing_ripple_row_fails(case, capsys):
+    edit(case / VALUES, "ripple_high,typ,0.47025,dB,schematic\n", "")
+    assert_fails(case, capsys, "row ripple_high has no value at")
 
 
 def test_misses_listed_at_full_precision(case, capsys):

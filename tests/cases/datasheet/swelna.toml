@@ -64,3 +64,19 @@ max = 1.4
 unit = "V"
 about = "highest collector-emitter voltage at any time, both power-up orders"
 at = { vdd = 2.625, temp = [-40, 85] }
+
+[[spec]]
+name = "ripple_low"
+figure = "rf.ripple_low_db"
+max = 1
+unit = "dB"
+about = "gain ripple from 119 to 121 GHz, low band, after trim"
+stretch = true
+
+[[spec]]
+name = "ripple_high"
+figure = "rf.ripple_high_db"
+max = 1
+unit = "dB"
+about = "gain ripple from 139 to 141 GHz, high band, after trim"
+stretch = true

@@ -100,6 +100,12 @@ ${trim_note}
 
 ${trim_table}
 
+### Channel flatness and bandwidth
+
+${channel_note}
+
+${channel_table}
+
 ### Frequency response
 
 ${curves_note}
