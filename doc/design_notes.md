@@ -273,6 +273,42 @@ sweep.sp), the fragility that the section on the operating point of the rf bench
 and puts the previous values back, which it did, so the values above stand. A whole run took
 17.6 minutes on a loaded machine.
 
+## Flatness over the channel
+
+A backhaul channel is up to 2 GHz wide. The rf bench prints the gain ripple over each band
+centre plus and minus 1 GHz at the picked code, from a deck of its own (channel.sp) with one
+21-point sweep for each band. It also prints the 3-dB bandwidth around each centre with its
+edges, measured from the gain at the centre and interpolated on the 1 GHz grid of the 1 to
+200 GHz sweep, and the frequency of the gain peak on that grid. The stretch rows ripple_low
+and ripple_high aim at 1 dB; the bandwidth has no row.
+
+`signoff sim` of the rf bench at 60cb522, `--samples 0`, with lna_core and band_switch
+extracted (capacitance only) and band_driver and bias_trim as schematics:
+
+| Corner | Codes (120, 140 GHz) | Ripple (dB) | 3-dB bandwidth (GHz) | 3-dB edges, 120 GHz band (GHz) | 3-dB edges, 140 GHz band (GHz) | Peak, 120 GHz band | Peak, 140 GHz band |
+|---|---|---|---|---|---|---|---|
+| typ | 7, 4 | 1.87 / 0.55 | 11.72 / 17.09 | 116.86 to 128.58 | 133.26 to 150.36 | 20.19 dB at 123 GHz | 18.54 dB at 142 GHz |
+| fast_cold | 7, 2 | 1.95 / 1.22 | 17.89 / 23.55 | 116.53 to 134.42 | 134.82 to 158.38 | 27.19 dB at 127 GHz | 24.74 dB at 148 GHz |
+
+**Failure.** The 120 GHz band misses the 1 dB aim at both corners, and the 140 GHz band
+misses it at fast_cold.
+**Cause.** Both bands peak above their centres. The 120 GHz band peaks 3 GHz above its
+centre at typ and 7 GHz above at fast_cold, so the channel lies on the rising side of the
+response. At typ |S21| climbs from 17.23 dB at 119 GHz to 19.11 dB at 121 GHz, and at
+fast_cold the centre sits 6.4 dB under the peak.
+**Fix, not yet run.** The network re-tune now reads the ripple over each channel at the
+picked codes, from the core, switch and networks simulated on the rf bench's 21-point
+channel grid, and takes 0.25 from the score for each dB above 1 dB in each band at each
+corner. At a quarter of the gain's weight a dB of gain below the cap still outweighs a dB of
+ripple, and the term stays out of the margins, so it cannot admit a candidate that breaks
+one. With the networks of spice/networks.spice the cascade at typ gave 1.874 and 0.554 dB
+against 1.874 and 0.553 dB from the rf bench (networks bench at typ at 55259ba, 36 s, on the
+extracted core). `make networks` has not been run with the new term, so the table above
+holds the networks as they stand.
+
+The channel deck takes 2.1 s. The rf bench at typ took 35.0 s at 60cb522 against 30.7 s at
+bb2cea7 on the same machine, which other runs were sharing, and 49.2 s at fast_cold.
+
 ## Supply with iref absent
 
 **Failure.** With vcc at 2.625 V and iref absent (vcc first at power-up), the headroom bench
