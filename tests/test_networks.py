@@ -226,7 +226,7 @@ def test_summary_shows_the_ripple():
 def test_confirm_misses_a_run_without_ripple(tmp_path):
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "swelna.limits.toml", tmp_path / "signoff")
-    log = tmp_path / "build" / "networks" / "confirm" / "typ" / "spec" / "rf" / "typ" / "command.log"
+    log = tmp_path / "build" / "networks" / "confirm" / "spec" / "rf" / "typ" / "command.log"
     log.parent.mkdir(parents=True)
     figures = dict(corner_figures(), code_low=7, code_high=4, s21_low_untrimmed_db=11.0, s21_high_untrimmed_db=12.0,
                    nf_low_db=5.8, nf_high_db=6.1)
