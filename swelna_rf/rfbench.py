@@ -13,7 +13,8 @@ import sys
 
 import numpy as np
 
-from swelna_rf import measure, trim
+from swelna_rf import measure, operating, trim
+from swelna_rf.operating import BenchError, run_ngspice
 
 BANDS = {0: 120e9, 1: 140e9}
 CODES = range(8)
@@ -26,13 +27,6 @@ TRANSISTOR_MARGIN_FROM = 20e9
 NOISE_FROM = 100e9
 NOISE_TO = 160e9
 NOISE_POINTS = 31
-TIMEOUT_S = 1500
-NODESET_TEMP = 27
-JUNCTION_DRIFT = -0.75e-3
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def header_temp(header):
@@ -61,7 +55,6 @@ rtrim2 t2src trim2 1k
 
 
 def bench_circuit(root, header, netlist, vdd, source="dc 0 ac 1", band_source="{band_level}"):
-    shift = JUNCTION_DRIFT * (header_temp(header) - NODESET_TEMP)
     return f"""swelna rf bench
 .include {header}
 .include {netlist}
@@ -87,50 +80,40 @@ rnl rfout 0 {{noise_mode > 0.5 ? 50 : 1e12}} noisy=0
 * The extracted core has nodes that reach ground only through capacitors. A 1 Tohm shunt on
 * every node lets the operating point converge at slow_hot in band 1, where it failed without.
 .option rshunt=1e12
-
-* At 85 C Newton fails from the nodesets at every setting and gmin stepping takes over. Its
-* default tenfold steps lost the saturated switch in band 1 at typ, and source stepping and
-* the transient fallback failed after it, so gmin is stepped by factors of 2.
-.option gminfactor=2
-
-* Newton starts near the bias point. Without these a mismatch sample at typ
-* failed every gmin and source step from the dead state. Junction voltages
-* follow the temperature: 27 C values at 85 C put every junction about 45 mV
-* high, and with band high the saturated switch then failed every step.
-.param vjunction={shift:.6g}
-.nodeset v(xdut.in1)={{0.87+vjunction}} v(xdut.ibias1)={{0.88+vjunction}} v(xdut.xcore.mb1)={{0.87+vjunction}}
-.nodeset v(xdut.in2)={{0.86+vjunction}} v(xdut.ibias2)={{0.87+vjunction}} v(xdut.xcore.mb2)={{0.86+vjunction}}
-.nodeset v(xdut.xcore.casc1)={{0.805*vsup}} v(xdut.xcore.casc2)={{0.805*vsup}}
-.nodeset v(xdut.xcore.c1)={{0.805*vsup-0.88-vjunction}} v(xdut.xcore.c3)={{0.805*vsup-0.85-vjunction}}
-.nodeset v(xdut.out1)={{vsup-0.1}} v(xdut.feed1)={{vsup-0.1}} v(xdut.out2)={{vsup-0.08}} v(xdut.feed2)={{vsup-0.08}}
-.nodeset v(xdut.xtrim.pgate)={{vsup-1.25}} v(iref)=1.1 v(xdut.xtrim.ready)={{vsup}} v(xdut.xtrim.awake)={{vsup}}
-.nodeset v(xdut.xcore.vsw)={{vsup-0.05}} v(xdut.sleep)=0
-.nodeset v(xdut.xismn.drive)={{band_level > 0.5 ? 0.97+vjunction : 0}} v(xdut.xismn.ctl)={{band_level > 0.5 ? 0.97+vjunction : 0}} v(xdut.xismn.sw)=0
 """
 
 
-def sweep_control(vdd, full, both_centres=False):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let Rbase = 50"]
-    for band, centre in BANDS.items():
-        for code in CODES:
-            lines += [f"alterparam code={code}",
-                      f"alterparam band_level={vdd * band}",
-                      "alterparam noise_mode=0",
-                      "reset"]
-            if full:
-                lines.append(f"sp lin {SP_POINTS} 1e9 200e9")
-            elif both_centres:
-                lines.append(f"sp lin 21 {BANDS[0]:.6g} {BANDS[1]:.6g}")
-            else:
-                lines.append(f"sp lin 3 {centre - 1e9:.6g} {centre + 1e9:.6g}")
-            lines += ["let Rbase = 50", f"wrs2p sp_b{band}_c{code}.s2p"]
-            if full:
-                lines += ["alterparam noise_mode=1",
-                          "reset",
-                          f"noise v(rfout) vns lin 1 {centre:.6g} {centre:.6g}",
-                          f"wrdata noise_b{band}_c{code}.txt inoise_spectrum"]
+def sweep_control(vdd, band, code, full, both_centres=False):
+    centre = BANDS[band]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+             f"alterparam code={code}",
+             f"alterparam band_level={vdd * band}",
+             "alterparam noise_mode=0",
+             "reset"]
+    if full:
+        lines.append(f"sp lin {SP_POINTS} 1e9 200e9")
+    elif both_centres:
+        lines.append(f"sp lin 21 {BANDS[0]:.6g} {BANDS[1]:.6g}")
+    else:
+        lines.append(f"sp lin 3 {centre - 1e9:.6g} {centre + 1e9:.6g}")
+    lines += ["let Rbase = 50", f"wrs2p sp_b{band}_c{code}.s2p"]
+    if full:
+        lines += ["alterparam noise_mode=1",
+                  "reset",
+                  f"noise v(rfout) vns lin 1 {centre:.6g} {centre:.6g}",
+                  f"wrdata noise_b{band}_c{code}.txt inoise_spectrum"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sweep(folder, circuit, vdd, temp, full, both_centres=False):
+    """S-parameters of every band and code, and in full their noise at the band centre, each on
+    its own operating point; returns the nodeset file of each band and code."""
+    decks = {f"sweep_b{band}_c{code}": ({"code": code, "band_level": vdd * band},
+                                        sweep_control(vdd, band, code, full, both_centres))
+             for band in BANDS for code in CODES}
+    nodesets = operating.run_decks(folder, "operating", circuit, temp, decks)
+    return {(band, code): nodesets[f"sweep_b{band}_c{code}"] for band in BANDS for code in CODES}
 
 
 def noise_control(vdd, band, code):
@@ -144,22 +127,6 @@ def noise_control(vdd, band, code):
                       "setplot previous",
                       f"wrdata noise_sweep_b{band}.txt inoise_spectrum",
                       "quit", ".endc", ".end", ""])
-
-
-def run_ngspice(folder, name, text):
-    deck = folder / name
-    deck.write_text(text)
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    body = log.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited with {proc.returncode} on {deck.name}; see {log}")
-    for pattern in (r"^\s*Error\b.*", r".*simulation\(s\) aborted.*", r".*could not be simulated.*"):
-        found = re.search(pattern, body, re.MULTILINE | re.IGNORECASE)
-        if found:
-            raise BenchError(f"ngspice reported '{found.group(0).strip()}' in {deck.name}; see {log}")
 
 
 def header_at(header, temp, vdd):
@@ -227,8 +194,7 @@ def pick_run(root, folder, header, netlist):
     pick_folder.mkdir(exist_ok=True)
     pick_header = pick_folder / "header.spice"
     pick_header.write_text(header_at(header, PICK_TEMP, PICK_VDD))
-    run_ngspice(pick_folder, "pick.sp",
-                bench_circuit(root, pick_header, netlist, PICK_VDD) + sweep_control(PICK_VDD, full=False))
+    sweep(pick_folder, bench_circuit(root, pick_header, netlist, PICK_VDD), PICK_VDD, PICK_TEMP, full=False)
     return band_gains(pick_folder)
 
 
@@ -237,7 +203,7 @@ def main():
     folder, header, netlist, vdd, temp = signoff_environment()
 
     circuit = bench_circuit(root, header, netlist, vdd)
-    run_ngspice(folder, "sweep.sp", circuit + sweep_control(vdd, full=True))
+    nodesets = sweep(folder, circuit, vdd, header_temp(header), full=True)
     pick_gains = band_gains(folder) if is_pick_condition(vdd, temp) else pick_run(root, folder, header, netlist)
     pick = trim.pick_codes(pick_gains[0], pick_gains[1])
 
@@ -259,7 +225,8 @@ def main():
 
     # noise figure across both bands at the picked codes, for the datasheet's curves
     for band in BANDS:
-        run_ngspice(folder, f"noise_b{band}.sp", circuit + noise_control(vdd, band, codes[band]))
+        control = noise_control(vdd, band, codes[band])
+        run_ngspice(folder, f"noise_b{band}.sp", operating.analysis_deck(circuit, nodesets[band, codes[band]], control))
         points = read_noise_sweep(folder / f"noise_sweep_b{band}.txt", NOISE_POINTS)
         with open(folder / f"nf_sweep_b{band}.csv", "w") as out:
             out.write("frequency_hz,nf_db\n")

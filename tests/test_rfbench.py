@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from swelna_rf.rfbench import BenchError, bench_circuit, header_at, header_temp
+from swelna_rf import operating
+from swelna_rf.rfbench import BANDS, CODES, BenchError, bench_circuit, header_at, header_temp, sweep
 
 HEADER = "* typ\n.option seed=1 reltol=1e-4\n.temp 27.0\n.param vdd=2.5\n"
 
@@ -14,12 +15,6 @@ def write_header(generated, name, temp, vdd=2.5):
     path = generated / name
     path.write_text(header_at(source, temp, vdd))
     return path
-
-
-def junction_shift(circuit):
-    found = re.findall(r"^\.param vjunction=(\S+)$", circuit, flags=re.MULTILINE)
-    assert len(found) == 1
-    return float(found[0])
 
 
 def test_header_temp_reads_the_run_temperature(generated):
@@ -36,18 +31,55 @@ def test_header_temp_refuses_a_header_without_one_temperature(generated):
             header_temp(path)
 
 
-def test_junction_nodesets_follow_the_temperature(generated):
-    root = Path(__file__).parents[1]
-    shifts = {temp: junction_shift(bench_circuit(root, write_header(generated, f"header_{temp}.spice", temp),
-                                                 "cells.spice", 2.5))
-              for temp in (-40, 27, 85)}
-    assert shifts[27] == 0
-    assert shifts[85] == pytest.approx(-0.0435, abs=1e-4)
-    assert shifts[-40] == pytest.approx(0.05025, abs=1e-4)
+def fake_ngspice(runs, reached=None):
+    """Stands in for ngspice: keeps each deck, and for a continuation writes the sweep of every
+    setting with one node at code + band_level / 10, up to the temperature reached."""
+
+    def run(folder, name, text):
+        runs[name] = text
+        values = {}
+        for line in text.splitlines():
+            if line.startswith("alterparam "):
+                key, value = line.split()[1].split("=")
+                values[key] = float(value)
+            sweep_line = re.fullmatch(r"dc temp (\S+) (\S+) (\S+)", line)
+            if sweep_line:
+                end = reached if reached is not None else float(sweep_line.group(2)) - float(sweep_line.group(3)) / 2
+            written = re.fullmatch(r"wrdata (\S+) all", line)
+            if written:
+                level = values["code"] + values["band_level"] / 10
+                (folder / written.group(1)).write_text(
+                    f" temp-sweep xdut.in1 vsup#branch\n 27 0.9 -0.02\n {end:.8e} {level:.8e} -0.03\n")
+
+    return run
 
 
-def test_switch_nodesets_carry_the_junction_shift(generated):
-    circuit = bench_circuit(Path(__file__).parents[1], write_header(generated, "header_switch.spice", 85),
+def test_bench_circuit_holds_no_nodesets_of_its_own(generated):
+    circuit = bench_circuit(Path(__file__).parents[1], write_header(generated, "header_plain.spice", 85),
                             "cells.spice", 2.5)
-    for node in ("xdut.xismn.drive", "xdut.xismn.ctl"):
-        assert re.search(rf"v\({re.escape(node)}\)=\{{band_level > 0\.5 \? 0\.97\+vjunction : 0\}}", circuit)
+    assert ".nodeset" not in circuit and "vjunction" not in circuit
+
+
+def test_each_band_and_code_runs_on_its_own_operating_point(generated, monkeypatch):
+    runs = {}
+    monkeypatch.setattr(operating, "run_ngspice", fake_ngspice(runs))
+    folder = generated / "sweep_hot"
+    folder.mkdir(exist_ok=True)
+    nodesets = sweep(folder, "swelna rf bench\n", 2.5, 85, full=True)
+
+    assert runs["operating.sp"].count(operating.temperature_sweep(85)) == len(BANDS) * len(CODES)
+    for band in BANDS:
+        for code in CODES:
+            deck = runs[f"sweep_b{band}_c{code}.sp"]
+            assert deck.count(".include") == 1 and f".include {nodesets[band, code]}" in deck
+            assert f"alterparam code={code}\n" in deck and f"alterparam band_level={2.5 * band}\n" in deck
+            found = re.search(r"^\.nodeset v\(xdut\.in1\)=(\S+)$", nodesets[band, code].read_text(), re.MULTILINE)
+            assert float(found.group(1)) == pytest.approx(code + 0.25 * band)
+
+
+def test_a_continuation_that_stops_short_fails_the_sweep(generated, monkeypatch):
+    monkeypatch.setattr(operating, "run_ngspice", fake_ngspice({}, reached=61))
+    folder = generated / "sweep_short"
+    folder.mkdir(exist_ok=True)
+    with pytest.raises(BenchError):
+        sweep(folder, "swelna rf bench\n", 2.5, 85, full=True)

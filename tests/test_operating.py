@@ -1,0 +1,87 @@
+import math
+import re
+
+import pytest
+
+from swelna_rf.operating import (BenchError, START_TEMP, continuation_deck, read_operating_point,
+                                 temperature_sweep, write_nodesets)
+
+# a sweep from 27 to 31 C with the node, branch and device-internal vectors that ngspice writes
+LAST_POINT = {"band": 2.5, "iref": 1.1039866, "xdut.in1": 0.884, "xdut.xcore.xq1.dt": 1.37, "xdut.xismn.ctl": 0.9672}
+
+
+def sweep_points(line):
+    """Temperatures that ngspice visits for a dc temp line: the step added up, the stop passed by no
+    more than its rounding allowance."""
+    _, _, start, stop, step = line.split()
+    start, stop, step = float(start), float(stop), float(step)
+    points, value = [], start
+    while math.copysign(1, step) * (value - stop) <= 1e-12:
+        points.append(value)
+        value += step
+    return points
+
+
+def test_last_point_keeps_the_node_voltages(cases):
+    voltages = read_operating_point(cases / "operating_point.txt", 31)
+    assert voltages == pytest.approx(LAST_POINT, abs=1e-12)
+    assert list(voltages) == list(LAST_POINT)
+
+
+def test_nodesets_round_trip(cases, generated):
+    target = generated / "operating_point.spice"
+    assert write_nodesets(cases / "operating_point.txt", target, 31) == len(LAST_POINT)
+    lines = [line for line in target.read_text().splitlines() if not line.startswith("*")]
+    found = dict(re.fullmatch(r"\.nodeset v\(([^)]+)\)=(\S+)", line).groups() for line in lines)
+    assert {name: float(value) for name, value in found.items()} == pytest.approx(LAST_POINT, abs=1e-12)
+
+
+def test_a_sweep_that_stopped_short_fails(cases):
+    with pytest.raises(BenchError):
+        read_operating_point(cases / "operating_point.txt", 85)
+
+
+def test_missing_and_empty_files_fail(generated):
+    with pytest.raises(BenchError):
+        read_operating_point(generated / "operating_point_absent.txt", 31)
+    empty = generated / "operating_point_empty.txt"
+    empty.write_text("")
+    with pytest.raises(BenchError):
+        read_operating_point(empty, 31)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.splitlines()[0] + "\n",
+    lambda text: text.replace("1.37000000e+00", "nope"),
+    lambda text: text.replace("1.37000000e+00", "nan"),
+    lambda text: text.replace(" 1.37000000e+00", ""),
+    lambda text: text.replace("temp-sweep      band", "frequency       band", 1),
+    lambda text: text.replace("xdut.in1", "v(xdut.in1)"),
+    lambda text: text.replace("iref ", "band ", 1),
+    lambda text: text.replace(" 2.70000000e+01  2.50000000e+00", " 2.50000000e+01  2.50000000e+00", 1),
+])
+def test_garbled_files_fail(cases, generated, change):
+    path = generated / "operating_point_garbled.txt"
+    path.write_text(change((cases / "operating_point.txt").read_text()))
+    with pytest.raises(BenchError):
+        read_operating_point(path, 31)
+
+
+@pytest.mark.parametrize("temp", [-40, 85, 0, 28, 125])
+def test_sweep_ends_on_the_run_temperature(temp):
+    points = sweep_points(temperature_sweep(temp))
+    assert points[0] == START_TEMP
+    assert points[-1] == pytest.approx(temp, abs=1e-9)
+    assert all(abs(later - earlier) <= 2 + 1e-12 for earlier, later in zip(points, points[1:]))
+
+
+def test_sweep_at_27_c_is_one_point():
+    assert sweep_points(temperature_sweep(27)) == [27]
+
+
+def test_continuation_writes_every_setting_from_a_fresh_plot():
+    deck = continuation_deck("title\nr1 a 0 1k\n", {"op_b1_c3": {"code": 3, "band_level": 2.5}}, 85)
+    body = deck.split(".control")[1].splitlines()
+    assert body.index("destroy all") < body.index("alterparam code=3") < body.index("reset")
+    assert body[body.index("reset") + 1] == temperature_sweep(85)
+    assert "wrdata op_b1_c3.txt all" in body
