@@ -16,8 +16,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from swelna_rf import circles, measure
-from swelna_rf.rfbench import BenchError, read_noise, run_ngspice, signoff_environment
+from swelna_rf import circles, measure, operating
+from swelna_rf.rfbench import BenchError, header_temp, read_noise, signoff_environment
 
 BANDS = {0: 120e9, 1: 140e9}
 BAND_NAMES = {0: "low", 1: "high"}
@@ -169,15 +169,11 @@ def write_pairs(pairs, suffix):
     return lines
 
 
-def sp_control(vdd, pairs, bands):
+def sp_control(values, pairs, suffix):
     lines = [".control", "set num_threads=1"]
-    for code in CODES:
-        for band in bands:
-            lines += [f"alterparam code={code}"]
-            if bands != (None,):
-                lines += [f"alterparam band_level={vdd * band}"]
-            lines += ["reset", f"sp lin {SP_POINTS} 1e9 200e9"]
-            lines += write_pairs(pairs, f"c{code}" if band is None else f"b{band}_c{code}")
+    lines += [f"alterparam {name}={value}" for name, value in values.items()]
+    lines += ["reset", f"sp lin {SP_POINTS} 1e9 200e9"]
+    lines += write_pairs(pairs, suffix)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -211,17 +207,16 @@ def source_elements(gamma, frequency):
     return z.real, inductance, capacitance, complex(z.real, omega * inductance - 1 / (omega * capacitance))
 
 
-def noise_control():
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for code in CODES:
-        lines += [f"alterparam code={code}", "reset"]
-        for band, centre in BANDS.items():
-            for index, gamma in enumerate(NOISE_SOURCES):
-                resistance, inductance, capacitance, _ = source_elements(gamma, centre)
-                lines += [f"alter rs = {resistance:.12g}", f"alter ls = {inductance:.12g}",
-                          f"alter cs = {capacitance:.12g}",
-                          f"noise v(nl) vns lin 1 {centre:.6g} {centre:.6g}",
-                          f"wrdata noise_b{band}_c{code}_s{index}.txt inoise_spectrum"]
+def noise_control(code):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"alterparam code={code}", "reset"]
+    for band, centre in BANDS.items():
+        for index, gamma in enumerate(NOISE_SOURCES):
+            resistance, inductance, capacitance, _ = source_elements(gamma, centre)
+            lines += [f"alter rs = {resistance:.12g}", f"alter ls = {inductance:.12g}",
+                      f"alter cs = {capacitance:.12g}",
+                      f"noise v(nl) vns lin 1 {centre:.6g} {centre:.6g}",
+                      f"wrdata noise_b{band}_c{code}_s{index}.txt inoise_spectrum"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -325,11 +320,20 @@ def main():
     root = pathlib.Path.cwd()
     folder, header, netlist, vdd, temp = signoff_environment()
 
-    decks = {"stages_noise.sp": noise_deck(root, header, netlist, vdd) + noise_control(),
-             "stages_sp.sp": stages_deck(root, header, netlist, vdd) + sp_control(vdd, STAGE_PAIRS, (None,)),
-             "loads_sp.sp": loads_deck(root, header, netlist, vdd) + sp_control(vdd, LOAD_PAIRS, tuple(BANDS))}
+    noise_decks = {f"stages_noise_c{code}": ({"code": code}, noise_control(code)) for code in CODES}
+    stage_decks = {f"stages_sp_c{code}": ({"code": code}, sp_control({"code": code}, STAGE_PAIRS, f"c{code}"))
+                   for code in CODES}
+    load_decks = {}
+    for band in BANDS:
+        for code in CODES:
+            values = {"code": code, "band_level": vdd * band}
+            load_decks[f"loads_sp_b{band}_c{code}"] = (values, sp_control(values, LOAD_PAIRS, f"b{band}_c{code}"))
+    families = {"stages_noise": (noise_deck(root, header, netlist, vdd), noise_decks),
+                "stages_sp": (stages_deck(root, header, netlist, vdd), stage_decks),
+                "loads_sp": (loads_deck(root, header, netlist, vdd), load_decks)}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(run_ngspice, folder, name, text) for name, text in decks.items()]
+        runs = [pool.submit(operating.run_decks, folder, f"{name}_operating", circuit, header_temp(header), decks)
+                for name, (circuit, decks) in families.items()]
         for run in runs:
             run.result()
 
