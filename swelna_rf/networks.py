@@ -22,10 +22,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from swelna_rf import circles, measure, trim
+from swelna_rf import circles, measure, operating, trim
 from swelna_rf.rfbench import (BANDS, CODES, MATCH_HALF_WIDTH, PICK_TEMP, PICK_VDD, TRANSISTOR_MARGIN_FROM,
-                               UNTRIMMED, BenchError, header_at, is_pick_condition, read_columns, run_ngspice,
-                               signoff_environment, sources)
+                               UNTRIMMED, BenchError, header_at, header_temp, is_pick_condition, read_columns,
+                               run_ngspice, signoff_environment, sources)
 from swelna_rf.stagebench import source_elements
 
 Z0 = 50.0
@@ -259,15 +259,6 @@ xdut in1 out1 in2 out2 feed1 feed2 trim0 trim1 trim2 iref vcc 0 swelna_core
 * test fixture: collectors fed from their feeds, open in band
 lfeed1 feed1 out1 {CHOKE}
 lfeed2 feed2 out2 {CHOKE}
-
-* as in the rf bench, Newton starts near the bias point
-.nodeset v(in1)=0.87 v(xdut.ibias1)=0.88 v(xdut.xcore.mb1)=0.87
-.nodeset v(in2)=0.86 v(xdut.ibias2)=0.87 v(xdut.xcore.mb2)=0.86
-.nodeset v(xdut.xcore.casc1)={{0.805*vsup}} v(xdut.xcore.casc2)={{0.805*vsup}}
-.nodeset v(xdut.xcore.c1)={{0.805*vsup-0.88}} v(xdut.xcore.c3)={{0.805*vsup-0.85}}
-.nodeset v(out1)={{vsup-0.1}} v(feed1)={{vsup-0.1}} v(out2)={{vsup-0.08}} v(feed2)={{vsup-0.08}}
-.nodeset v(xdut.xtrim.pgate)={{vsup-1.25}} v(iref)=1.1 v(xdut.xtrim.ready)={{vsup}} v(xdut.xtrim.awake)={{vsup}}
-.nodeset v(xdut.xcore.vsw)={{vsup-0.05}} v(xdut.sleep)=0
 """
 
 
@@ -280,13 +271,14 @@ def sweep_line(sweep):
     return f"sp lin {points} {start:.6g} {stop:.6g}"
 
 
-def core_sp_deck(root, header, netlist, vdd, parts, sweep):
-    lines = [core_circuit(root, header, netlist, vdd, parts), ports(CORE_PORTS),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+def core_sp_decks(root, header, netlist, vdd, parts, sweep):
+    """Circuit of the core with its six ports, and the deck of each code."""
+    circuit = "\n".join([core_circuit(root, header, netlist, vdd, parts), ports(CORE_PORTS)])
+    decks = {}
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset", sweep_line(sweep),
-                  f"wrdata core_c{code}.txt {s_vectors(len(CORE_PORTS))}"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+        analyses = [sweep_line(sweep), f"wrdata core_c{code}.txt {s_vectors(len(CORE_PORTS))}"]
+        decks[f"core_c{code}"] = ({"code": code}, operating.control({"code": code}, analyses))
+    return circuit, decks
 
 
 def noise_sources():
@@ -300,39 +292,40 @@ def source_admittance(source, frequency):
     return 1 / complex(resistance, omega * inductance - 1 / (omega * capacitance))
 
 
-def core_noise_deck(root, header, netlist, vdd, parts):
-    lines = [core_circuit(root, header, netlist, vdd, parts),
-             "* test fixture: noiseless source with an ideal reactance, noiseless 50 ohm load",
-             "vns ns 0 dc 0 ac 1", f"rs ns ns1 {Z0:g} noisy=0", f"ls ns1 ns2 {TINY_H}",
-             f"cs ns2 in1 {BLOCK_F}", f"cl out1 nl {BLOCK}", f"rl nl 0 {Z0:g} noisy=0",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+def core_noise_decks(root, header, netlist, vdd, parts):
+    circuit = "\n".join([core_circuit(root, header, netlist, vdd, parts),
+                         "* test fixture: noiseless source with an ideal reactance, noiseless 50 ohm load",
+                         "vns ns 0 dc 0 ac 1", f"rs ns ns1 {Z0:g} noisy=0", f"ls ns1 ns2 {TINY_H}",
+                         f"cs ns2 in1 {BLOCK_F}", f"cl out1 nl {BLOCK}", f"rl nl 0 {Z0:g} noisy=0"])
+    decks = {}
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset"]
+        analyses = []
         for index, (resistance, inductance, capacitance) in enumerate(noise_sources()):
             # one sweep takes both band centres from one operating point, which is slow at slow_hot
-            lines += [f"alter rs = {resistance:.12g}", f"alter ls = {inductance:.12g}",
-                      f"alter cs = {capacitance:.12g}",
-                      f"noise v(nl) vns lin 2 {BANDS[0]:.6g} {BANDS[1]:.6g}",
-                      "setplot previous",
-                      f"wrdata noise_c{code}_s{index}.txt inoise_spectrum"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+            analyses += [f"alter rs = {resistance:.12g}", f"alter ls = {inductance:.12g}",
+                         f"alter cs = {capacitance:.12g}",
+                         f"noise v(nl) vns lin 2 {BANDS[0]:.6g} {BANDS[1]:.6g}",
+                         "setplot previous",
+                         f"wrdata noise_c{code}_s{index}.txt inoise_spectrum"]
+        decks[f"noise_c{code}"] = ({"code": code}, operating.control({"code": code}, analyses))
+    return circuit, decks
 
 
-def switch_deck(root, header, netlist, vdd, parts, sweep):
-    lines = [f"swelna networks, band switch with its drive\n{includes(root, header, netlist)}",
-             parts["switch"], bias(vdd),
-             "xbranch sw band vcc 0 switch_branch",
-             "* test fixture: the stubs ground sw at dc",
-             f"lground sw 0 {CHOKE}",
-             ".nodeset v(xbranch.drive)={band_level > 0.5 ? 0.97 : 0} v(xbranch.ctl)={band_level > 0.5 ? 0.97 : 0}",
-             "* ngspice needs two ports for sp; the second sits on its own resistor",
-             f"rspare spare 0 {Z0:g}",
-             ports(("sw", "spare")),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+def switch_decks(root, header, netlist, vdd, parts, sweep):
+    circuit = "\n".join([f"swelna networks, band switch with its drive\n{includes(root, header, netlist)}",
+                         parts["switch"], bias(vdd),
+                         "xbranch sw band vcc 0 switch_branch",
+                         "* test fixture: the stubs ground sw at dc",
+                         f"lground sw 0 {CHOKE}",
+                         "* ngspice needs two ports for sp; the second sits on its own resistor",
+                         f"rspare spare 0 {Z0:g}",
+                         ports(("sw", "spare"))])
+    decks = {}
     for band in BANDS:
-        lines += [f"alterparam band_level={vdd * band}", "reset", sweep_line(sweep),
-                  f"wrdata switch_b{band}.txt S_1_1"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+        values = {"band_level": vdd * band}
+        analyses = [sweep_line(sweep), f"wrdata switch_b{band}.txt S_1_1"]
+        decks[f"switch_b{band}"] = (values, operating.control(values, analyses))
+    return circuit, decks
 
 
 def passive_deck(root, header, parts, network, candidates, sweep):
@@ -462,16 +455,18 @@ def measure_corner():
         headers["pick"].write_text(header_at(header, PICK_TEMP, PICK_VDD))
     (folder / "noise").mkdir(exist_ok=True)
 
-    decks = [(folder, "core.sp", core_sp_deck(root, headers["corner"], netlist, vdd, parts, SWEEP)),
-             (folder, "switch.sp", switch_deck(root, headers["corner"], netlist, vdd, parts, SWEEP))]
+    conditions = [(folder, headers["corner"], vdd, SWEEP)]
     if pick:
-        pick_folder = folder / "pick"
-        pick_folder.mkdir(exist_ok=True)
-        decks += [(pick_folder, "core.sp", core_sp_deck(root, headers["pick"], netlist, PICK_VDD, parts, PICK_SWEEP)),
-                  (pick_folder, "switch.sp", switch_deck(root, headers["pick"], netlist, PICK_VDD, parts, PICK_SWEEP))]
-    decks.append((folder / "noise", "noise.sp", core_noise_deck(root, headers["corner"], netlist, vdd, parts)))
-    for where, name, text in decks:
-        run_ngspice(where, name, text)
+        (folder / "pick").mkdir(exist_ok=True)
+        conditions.append((folder / "pick", headers["pick"], PICK_VDD, PICK_SWEEP))
+    families = []
+    for where, deck_header, supply, sweep in conditions:
+        families += [(where, "core", deck_header, core_sp_decks(root, deck_header, netlist, supply, parts, sweep)),
+                     (where, "switch", deck_header, switch_decks(root, deck_header, netlist, supply, parts, sweep))]
+    families.append((folder / "noise", "noise", headers["corner"],
+                     core_noise_decks(root, headers["corner"], netlist, vdd, parts)))
+    for where, name, deck_header, (circuit, decks) in families:
+        operating.run_decks(where, f"{name}_operating", circuit, header_temp(deck_header), decks)
 
     def core_and_switch(where, sweep):
         frequency, _ = read_s(where / "core_c0.txt", len(CORE_PORTS), sweep)
