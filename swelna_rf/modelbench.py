@@ -16,10 +16,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from swelna_rf import measure, modelfit, trim
+from swelna_rf import measure, modelfit, operating, trim
 from swelna_rf.modelsim import ModelError, ModelParameters, run_model
-from swelna_rf.rfbench import (BANDS, CODES, BenchError, band_gains, bench_circuit, is_pick_condition, pick_run,
-                               read_columns, read_noise, run_ngspice, signoff_environment, sweep_control)
+from swelna_rf.rfbench import (BANDS, CODES, BenchError, band_gains, bench_circuit, header_temp, is_pick_condition,
+                               pick_run, read_columns, read_noise, signoff_environment, sweep)
 
 BAND_NAMES = {0: "low", 1: "high"}
 R0 = 50.0
@@ -87,28 +87,23 @@ def worst(values):
 
 # transistor decks
 
-def compression_control(vdd, codes, drive, noise):
+def compression_decks(vdd, codes, drive, noise):
+    """Noise at the band centre, if asked, and the transient at one drive level, in each band."""
     dbm = SMALL_DRIVE_DBM if drive == "small" else LARGE_DRIVE_DBM
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    decks = {}
     for band, centre in BANDS.items():
-        lines += [f"alterparam code={codes[band]}",
-                  f"alterparam band_level={vdd * band}",
-                  f"alterparam band_target={vdd * band}",
-                  "alterparam noise_mode=1",
-                  "alterparam drive_amp=0",
-                  f"alterparam drive_freq={centre:.6g}",
-                  "reset"]
+        values = {"code": codes[band], "band_level": vdd * band, "band_target": vdd * band, "noise_mode": 1,
+                  "drive_amp": 0, "drive_freq": f"{centre:.6g}"}
         if noise:
-            lines += [f"noise v(rfout) vns lin 1 {centre:.6g} {centre:.6g}",
-                      f"wrdata noise_b{band}.txt inoise_spectrum"]
+            analyses = [f"noise v(rfout) vns lin 1 {centre:.6g} {centre:.6g}",
+                        f"wrdata noise_b{band}.txt inoise_spectrum"]
+            decks[f"noise_b{band}"] = (values, operating.control(values, analyses))
         # the transient starts in band 0, see TRAN_STOP
-        lines += ["alterparam band_level=0",
-                  f"alterparam drive_amp={2 * incident_amplitude(dbm):.8g}",
-                  "reset",
-                  f"tran {TRAN_STEP:.4g} {TRAN_STOP[band]:.6g} 0 {TRAN_STEP:.4g}",
-                  f"wrdata tran_b{band}_{drive}.txt v(rfout)"]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+        values = dict(values, band_level=0, drive_amp=f"{2 * incident_amplitude(dbm):.8g}")
+        analyses = [f"tran {TRAN_STEP:.4g} {TRAN_STOP[band]:.6g} 0 {TRAN_STEP:.4g}",
+                    f"wrdata tran_b{band}_{drive}.txt v(rfout)"]
+        decks[f"tran_b{band}_{drive}"] = (values, operating.control(values, analyses))
+    return decks
 
 
 def compression_circuit(root, header, netlist, vdd):
@@ -119,7 +114,7 @@ def compression_circuit(root, header, netlist, vdd):
     return circuit + ".param drive_amp=0 drive_freq=120e9 band_target=0\n"
 
 
-def settling_deck(root, header, netlist, vdd):
+def settling_circuit(root, header, netlist, vdd):
     amplitude = 2 * incident_amplitude(TONE_DBM)
     return f"""swelna band settling
 .include {header}
@@ -144,17 +139,13 @@ lstrap port sw {{lstrap_switch}}
 vtone tone 0 dc 0 sin(0 {amplitude:.8g} {TONE_FREQUENCY:.6g})
 rtone tone port 50
 rload port 0 50
-
-.control
-set wr_singlescale
-set wr_vecnames
-option method=gear
-tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6g} 0 {SETTLE_STEP:.4g}
-wrdata settling.txt v(band) v(port)
-quit
-.endc
-.end
 """
+
+
+def settling_decks():
+    analyses = ["option method=gear", f"tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6g} 0 {SETTLE_STEP:.4g}",
+                "wrdata settling.txt v(band) v(port)"]
+    return {"settling": ({}, operating.control({}, analyses))}
 
 
 # transistor measurements
@@ -237,9 +228,11 @@ def main():
     nominal = is_pick_condition(vdd, temp)
 
     # gains at this corner, the pick at 27 C and 2.5 V, and the switch transient
+    deck_temp = header_temp(header)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        runs = [pool.submit(run_ngspice, folder, "gains.sp", circuit + sweep_control(vdd, full=False, both_centres=True)),
-                pool.submit(run_ngspice, folder, "settling.sp", settling_deck(root, header, netlist, vdd))]
+        runs = [pool.submit(sweep, folder, circuit, vdd, deck_temp, full=False, both_centres=True),
+                pool.submit(operating.run_decks, folder, "settling_operating",
+                            settling_circuit(root, header, netlist, vdd), deck_temp, settling_decks())]
         picked_run = None if nominal else pool.submit(pick_run, root, folder, header, netlist)
         for run in runs:
             run.result()
@@ -251,8 +244,8 @@ def main():
     # noise and compression at the picked codes, one drive level in each run
     compression = compression_circuit(root, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        runs = [pool.submit(run_ngspice, folder, f"compression_{drive}.sp",
-                            compression + compression_control(vdd, codes, drive, noise=drive == "small"))
+        runs = [pool.submit(operating.run_decks, folder, f"compression_{drive}_operating", compression, deck_temp,
+                            compression_decks(vdd, codes, drive, noise=drive == "small"))
                 for drive in ("small", "large")]
         for run in runs:
             run.result()
