@@ -85,7 +85,7 @@ rnl rfout 0 {{noise_mode > 0.5 ? 50 : 1e12}} noisy=0
 
 def sweep_control(vdd, band, code, full, both_centres=False):
     centre = BANDS[band]
-    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"alterparam code={code}",
              f"alterparam band_level={vdd * band}",
              "alterparam noise_mode=0",
@@ -117,7 +117,7 @@ def sweep(folder, circuit, vdd, temp, full, both_centres=False):
 
 
 def noise_control(vdd, band, code):
-    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       f"alterparam code={code}",
                       f"alterparam band_level={vdd * band}",
                       "alterparam noise_mode=1",
