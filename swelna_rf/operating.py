@@ -50,7 +50,10 @@ def temperature_sweep(temp):
 
 def continuation_deck(circuit, settings, temp):
     """circuit, then for each setting its parameters, the sweep and the file stem.txt of every vector."""
-    lines = [circuit.rstrip("\n"), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # The 27 C point is solved from scratch. With tenfold gmin steps it failed in band 1 at code 4
+    # for mismatch sample 8 at typ, and source stepping and the transient after it; factors of 2 hold.
+    lines = [circuit.rstrip("\n"), ".option gminfactor=2",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for stem, values in settings.items():
         # an old plot must not stand in for a sweep that failed
         lines.append("destroy all")

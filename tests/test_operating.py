@@ -81,7 +81,9 @@ def test_sweep_at_27_c_is_one_point():
 
 def test_continuation_writes_every_setting_from_a_fresh_plot():
     deck = continuation_deck("title\nr1 a 0 1k\n", {"op_b1_c3": {"code": 3, "band_level": 2.5}}, 85)
-    body = deck.split(".control")[1].splitlines()
+    circuit, control = deck.split(".control", 1)
+    assert ".option gminfactor=2" in circuit
+    body = control.splitlines()
     assert body.index("destroy all") < body.index("alterparam code=3") < body.index("reset")
     assert body[body.index("reset") + 1] == temperature_sweep(85)
     assert "wrdata op_b1_c3.txt all" in body
