@@ -209,7 +209,7 @@ over supply and temperature:
 | `spice/` | the lumped line tline, the top level swelna with its networks, and the inductance budgets |
 | `benches/` | ngspice benches switch, power and headroom, the design benches mag and bias, and the operating point dc with its resistance configuration |
 | `model/` | the real-number model and its Icarus testbench |
-| `swelna_rf/` | measurement, trim pick, circles, the rf, stages and model command benches, the model fits and runner, charts, curves and the datasheet generator (numpy, scikit-rf, matplotlib) |
-| `tests/` | unit tests of the measurement, trim, circle, strap, model, fit and datasheet code; planted faults in `tests/faults/` |
+| `swelna_rf/` | measurement, trim pick, circles, the rf, stages and model command benches and the operating points they share, the model fits and runner, charts, curves and the datasheet generator (numpy, scikit-rf, matplotlib) |
+| `tests/` | unit tests of the measurement, trim, circle, strap, model, fit, operating-point and datasheet code; planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, its template and plots, design review table, design notes and the layout and chart plots |

@@ -365,59 +365,134 @@ add runs without shortening that one.
 
 ## Operating point of the rf bench
 
-A mismatch sample at typ failed every gmin and source step and the transient operating
-point from the dead state ('timestep too small'), which voided the gain_mismatch row. The rf
-bench now gives nodesets near the bias point on the mirror, cascode, collector, trim and
-switch-supply nodes; the same sample converges in about a second.
+**Failure.** The rf bench found the operating point of every band and code from hand
+nodesets near the bias point, which followed the temperature at -0.75 mV/K, with gmin
+stepped by factors of 2. It still stopped at typ, 2.375 V, 85 C with 'Transient op failed,
+timestep too small' at the VBIC instances of the band switch (band high), and at slow_hot
+after small, unrelated edits of the circuit. Across the 864 operating points of the range
+(tt, ss and ff, 2.375 to 2.625 V, -40 to 85 C, both bands, every code, sp and noise mode)
+every hand nodeset and stepping option left 2 to 5 hot band-1 points unsolved, so the hot
+band-1 operating point is ill-conditioned and no hand nodeset cures it. A dc sweep of the
+temperature from 27 C, which starts each point from the last, reached every one of them.
 
-On the extracted core the operating point failed again at slow_hot in band 1, at a code
-that changed with unrelated edits. Running each setting in its own ngspice process did not
-cure it and took 4 minutes against 2. The extracted netlist has nodes that reach ground only
-through capacitors; `.option rshunt=1e12` (1 Tohm from every node) makes every setting
-converge. At typ, where both converge, every figure that the rf bench prints is the same
-with and without it.
+**Fix.** Each band and code now gets its operating point by that continuation, and its sp
+and noise analyses start from it. `swelna_rf/operating.py` holds the procedure for every
+command bench.
+
+1. One ngspice run takes each setting in turn (band, code and any other bench parameter).
+   It solves the 27 C point at the run's own supply from scratch, then sweeps the
+   temperature to the run temperature with `dc temp` in equal steps of at most 2 C. At
+   27 C the sweep is the 27 C point alone.
+2. `wrdata` writes every vector of the sweep, and the last row becomes one `.nodeset` line
+   for each node voltage, 826 in the rf bench. Branch currents and the internal nodes of
+   the devices are left out, because a nodeset cannot reach them.
+3. Each setting runs in a deck of its own that includes its nodeset file. ngspice reads
+   nodesets only while it parses a deck, and an sp or noise analysis solves its operating
+   point from scratch even after a sweep in the same run.
+
+A sweep that fails, stops short of the run temperature or leaves a missing or garbled file
+stops the bench with a non-zero exit. There is no fallback. The rf bench uses the procedure
+for its sweep, for its pick run at 27 C and 2.5 V, and for the noise sweeps at the picked
+codes, which reuse the files of the sweep. The stages bench, the core, switch and noise
+decks of `networks measure`, and the gains, pick, settling and compression decks of the
+model bench do the same on their own circuits.
+
+The hand nodesets and their temperature shift are gone, and so is `.option gminfactor=2`
+from the analysis decks. The continuation deck keeps it for its 27 C start, which is solved
+from scratch. With tenfold gmin steps that start failed at typ for mismatch sample 8 in band
+1 at code 4, where gmin stepping, source stepping and the transient all ended with 'timestep
+too small' at the switch devices. With steps by factors of 2 it converges in 4 s, and it
+costs about 1 s a setting at typ. `.option rshunt=1e12` stays, because the extracted core still has nodes
+that reach ground only through capacitors.
+
+**Band 0 when hot.** With the switch off, Newton still fails from the nodesets at 85 C and
+dynamic gmin stepping finds the operating point. That takes 10 to 20 s for each operating
+point, against 3 to 4 s for a whole band-1 deck. An off npn13G2 fails Newton when hot: one
+npn13G2 (Nx=10, hbt_wcs) with base and collector at 0 V converges at 27 and 40 C and fails
+at 60 and 85 C. ngspice starts every junction at its own start value in the first iteration
+whatever the nodesets say, and gmin stepping then takes longer from the nodesets than from
+scratch. The operating point is the same, since the slow_hot figures below agree with the
+sign-off run at c559e29 to the printed digit.
+
+**Cost.** Each setting now parses its own deck (about 0.9 s), and the 27 C start of each
+setting needs a short gmin step from scratch. `signoff sim signoff/swelna.toml rf --corner
+typ --samples 0 -j 1`, extracted core, alone on the machine:
+
+| Revision | Run time | code_low, code_high | s21_low_db | s21_high_db | nf_low_db | nf_high_db | s11_low_db | s11_high_db | mu_min | mu_min_above_20ghz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bb2cea7, hand nodesets | 32 s | 7, 4 | 18.204 | 18.189 | 5.8473 | 6.0744 | -16.553 | -12.32 | 1.003 | 1.1212 |
+| 2347fdf, continuation | 101 s | 7, 4 | 18.204 | 18.189 | 5.8473 | 6.0744 | -16.553 | -12.32 | 1.003 | 1.1212 |
+
+The bench prints the same line at both revisions, and the locked row s21_low reads 18.2037
+against 18.2036 dB. No S-parameter of the 16 files moves by more than 4.3e-5 and no noise
+figure by more than 1e-6 relative, the spread of reltol=1e-4 about one solution. At the hot
+corners a run takes 6 to 7 minutes with two other runs beside it (slow_hot 398 s), most of
+it in the band-0 gmin steps. The bench allows 20 minutes.
+
+The other command benches give the same figures from the continuation (extracted core,
+`signoff sim ... --samples 0 -j 1`, bb2cea7 against 2347fdf): every figure of the stages
+bench at slow_hot within 1e-5 relative, every figure of `networks measure` at slow_hot to
+its printed digits, and every figure of the model bench at typ within 3e-5 dB (model
+against transistors 0.21311 dB at both). Their run times go from 27 to 76 s, 120 to 85 s
+(the earlier run beside the stages run) and 81 to 147 s.
+
+At 2347fdf on the extracted core the rf bench also runs at every locked corner and under
+mismatch (`signoff sim ... rf --corner C --samples 0 -j 1`, and `--samples 10` at typ):
+
+| Corner | Codes | s21_low_db | s21_high_db | nf_low_db | nf_high_db | s11_low_db | s11_high_db | mu_min | mu_min_above_20ghz |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 6, 7 | 12.733 | 12.395 | 8.2973 | 8.8577 | -26.038 | -13.065 | 1.0037 | 1.1658 |
+| slow_cold | 6, 7 | 17.999 | 18.589 | 5.7621 | 5.9543 | -18.241 | -12.258 | 1.0036 | 1.1331 |
+| fast_cold | 7, 2 | 20.799 | 21.284 | 3.8638 | 3.8504 | -11.833 | -11.486 | 1.0023 | 1.0898 |
+
+With `--samples 10` at typ all eleven runs converge: codes 7 and 4 or 5, s21_low_db 15.974
+to 19.429 and s21_high_db 16.167 to 19.536 (gain under mismatch 15.97 dB at sample 3, as in
+the sign-off run at c559e29), nf_low_db 5.613 to 6.385 and nf_high_db 5.869 to 6.432. No
+analysis deck of the eleven needed gmin stepping, so the nodesets of the continuation run
+hold the same mismatch draw as the analysis runs.
 
 ## rf bench over supply and temperature
 
-**Failure.** At typ the rf bench converged at every supply at -40 and 27 C and failed at
-85 C at every supply, with 'timestep too small' at the band-1 switch devices
-(`xdut.xismn.xsw.x0`, npn13G2) in the operating point of an sp or noise analysis with band
-high. The failing code changed from run to run. `signoff sim` of the rf bench at typ,
-`--samples 0`, over the range:
+`signoff sim signoff/swelna.toml rf --corner typ --samples 0 -j 1 --at vdd=2.375,2.5,2.625
+--at temp=T`, run once for each of -40, 27 and 85 C at 2347fdf, extracted lna_core and
+band_switch, band_driver and bias_trim as schematics, tt process. Codes are picked at 27 C
+and 2.5 V and held. Every point converges, the three 85 C points included, which stopped
+before the continuation.
 
-| vdd (V) | temp (C) | Codes | s21_low_db | s21_high_db | s21_min_db | balance_db | nf_low_db | nf_high_db | s11_low_db | s11_high_db | mu_min | mu_prime_min | balance_untrimmed_db |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2.375 | -40 | 5, 6 | 22.596 | 22.5828 | 22.5828 | 0.0132 | 4.658 | 4.728 | -13.24 | -12.41 | 1.00339 | 1.00333 | 0.491 |
-| 2.5 | -40 | 5, 6 | 22.7369 | 22.7399 | 22.7369 | 0.0030 | 4.650 | 4.719 | -13.10 | -12.46 | 1.00338 | 1.00333 | 0.470 |
-| 2.625 | -40 | 5, 6 | 22.8658 | 22.8815 | 22.8658 | 0.0158 | 4.643 | 4.714 | -12.99 | -12.50 | 1.00337 | 1.00333 | 0.452 |
-| 2.375 | 27 | 5, 6 | 19.8993 | 19.6752 | 19.6752 | 0.2241 | 5.772 | 6.001 | -15.64 | -12.98 | 1.00344 | 1.00333 | 0.801 |
-| 2.5 | 27 | 5, 6 | 20.0514 | 19.8489 | 19.8489 | 0.2025 | 5.759 | 5.986 | -15.43 | -13.04 | 1.00343 | 1.00333 | 0.776 |
-| 2.625 | 27 | 5, 6 | 20.1892 | 20.0040 | 20.0040 | 0.1852 | 5.749 | 5.974 | -15.27 | -13.09 | 1.00342 | 1.00333 | 0.753 |
-| 2.375 | 85 | failed | | | | | | | | | | | |
-| 2.5 | 85 | failed | | | | | | | | | | | |
-| 2.625 | 85 | failed | | | | | | | | | | | |
+| Figure | 2.375 V, -40 C | 2.5 V, -40 C | 2.625 V, -40 C | 2.375 V, 27 C | 2.5 V, 27 C | 2.625 V, 27 C | 2.375 V, 85 C | 2.5 V, 85 C | 2.625 V, 85 C |
+|---|---|---|---|---|---|---|---|---|---|
+| code_low | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| code_high | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| s21_low_db | 20.254 | 20.358 | 20.451 | 18.097 | 18.204 | 18.296 | 16.218 | 16.333 | 16.432 |
+| s21_high_db | 21.028 | 21.181 | 21.323 | 18.019 | 18.189 | 18.345 | 15.379 | 15.567 | 15.742 |
+| s21_min_db | 20.254 | 20.358 | 20.451 | 18.019 | 18.189 | 18.296 | 15.379 | 15.567 | 15.742 |
+| balance_db | 0.77378 | 0.82357 | 0.87229 | 0.078125 | 0.014696 | 0.04884 | 0.83925 | 0.76649 | 0.69037 |
+| nf_low_db | 4.7302 | 4.7241 | 4.72 | 5.8574 | 5.8473 | 5.8405 | 6.8574 | 6.8414 | 6.8301 |
+| nf_high_db | 4.7716 | 4.7587 | 4.7485 | 6.0954 | 6.0744 | 6.0574 | 7.2983 | 7.2679 | 7.2427 |
+| s11_low_db | -14.081 | -13.936 | -13.824 | -16.793 | -16.553 | -16.365 | -19.074 | -18.713 | -18.431 |
+| s11_high_db | -11.595 | -11.637 | -11.677 | -12.273 | -12.32 | -12.361 | -12.905 | -12.952 | -12.992 |
+| mu_min | 1.0029 | 1.0029 | 1.0029 | 1.003 | 1.003 | 1.003 | 1.003 | 1.003 | 1.003 |
+| mu_prime_min | 1.0033 | 1.0033 | 1.0033 | 1.0033 | 1.0033 | 1.0033 | 1.0033 | 1.0033 | 1.0033 |
+| mu_min_freq_ghz | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| mu_min_band | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| mu_min_code | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| s22_at_mu_min_db | -0.025442 | -0.025354 | -0.025275 | -0.025813 | -0.02572 | -0.025636 | -0.026133 | -0.02604 | -0.025955 |
+| mu_min_above_20ghz | 1.1093 | 1.1087 | 1.1082 | 1.1218 | 1.1212 | 1.1206 | 1.1337 | 1.1329 | 1.1321 |
+| mu_min_above_20ghz_freq_ghz | 200 | 200 | 200 | 200 | 200 | 200 | 200 | 200 | 200 |
+| mu_prime_min_above_20ghz | 1.0142 | 1.0142 | 1.0142 | 1.0143 | 1.0143 | 1.0143 | 1.0143 | 1.0143 | 1.0143 |
+| s21_low_untrimmed_db | 18.691 | 18.809 | 18.919 | 16.252 | 16.374 | 16.487 | 14.15 | 14.279 | 14.4 |
+| s21_high_untrimmed_db | 21.028 | 21.181 | 21.323 | 18.019 | 18.189 | 18.345 | 15.379 | 15.567 | 15.742 |
+| balance_untrimmed_db | 2.3375 | 2.3727 | 2.4038 | 1.7667 | 1.8151 | 1.8585 | 1.2287 | 1.2878 | 1.3411 |
+| nf_low_untrimmed_db | 4.809 | 4.7977 | 4.7883 | 5.9904 | 5.974 | 5.9604 | 7.057 | 7.034 | 7.0147 |
+| nf_high_untrimmed_db | 4.7716 | 4.7587 | 4.7485 | 6.0954 | 6.0744 | 6.0574 | 7.2983 | 7.2679 | 7.2427 |
+| s21_low_pick_db | 18.204 | 18.204 | 18.204 | 18.204 | 18.204 | 18.204 | 18.204 | 18.204 | 18.204 |
+| s21_high_pick_db | 18.189 | 18.189 | 18.189 | 18.189 | 18.189 | 18.189 | 18.189 | 18.189 | 18.189 |
 
-**Cause, as far as it is known.** At -40 and 27 C every operating point converges by Newton
-from the nodesets. At 85 C Newton fails from them at every setting, band 0 included, and
-dynamic gmin stepping takes over. The nodesets hold 27 C junction voltages, which sit 30 to
-45 mV above the solved ones at 85 C (in1 0.841 V, switch base 0.930 V at 2.5 V against
-0.887 V and 0.970 V at 27 C). With band high, gmin stepping loses the saturated switch
-(a singular matrix at its internal node bp), and source stepping and the transient
-fallback fail after it. A transient started from a saturated switch fails in the same way
-(see the real-number model section).
-
-**Tried.** Nodesets that follow the temperature at -0.75 mV/K, with gmin stepped by
-factors of 2 (`.option gminfactor=2`), left the -40 and 27 C figures unchanged within
-2e-5 dB and brought some 85 C settings through, but the whole bench still failed at
-2.375 V, 85 C in band 1 (code 3). For that setting alone, `.option noopiter` or a 0.90 V
-switch-base nodeset each converged in one operating point. Neither has been run over the
-whole bench.
-
-**Fix, as far as it was run.** The temperature-following nodesets with gmin stepped by
-factors of 2 are in the rf bench. On the redrawn core with the re-tuned networks the bench
-stopped at slow_hot without them and passes with them (rf bench and the whole sign-off run
-at c559e29: 12.73 and 12.40 dB after trim). The 3 x 3 grid at typ was not run again with the
-fix, so the three 85 C settings above are still unconfirmed.
+From 27 to 85 C the gain after trim falls by 1.9 dB at 120 GHz and 2.6 dB at 140 GHz, and at
+-40 C it rises by 2.2 and 3.0 dB. The supply range moves it by 0.2 to 0.4 dB. The held codes
+7 and 4 keep the balance at 0.87 dB or less, while the untrimmed balance runs from 1.23 dB
+(2.375 V, 85 C) to 2.40 dB (2.625 V, -40 C). With other runs beside them the points took 2.6
+to 3.4 minutes at -40 and 27 C and 6.2 to 6.4 minutes at 85 C.
 
 ## Band switch and driver
 
