@@ -5,10 +5,11 @@ The plan was reviewed before design work started, again in a second reading of t
 against the specification (R2), and once more after the design changed it (R3: the supply
 switch, the stage-1 current, the held trim codes and the line model). The first landed
 circuit was then reviewed on its own (L1 to L7), and the drawn core against the kit's
-documents (D1 to D10). Each row gives the failing case, its
+documents (D1 to D10), and the redrawn core with its own solved inductances carried (E1 to
+E6). Each row gives the failing case, its
 severity, the fix carried in the design (or the reason there is none) and the bench or test
 that covers it. Figures in rows DR1 to R3-5 are from the schematic; figures in rows L1 to L7
-and D1 to D10 say where they come from.
+and D1 to E6 say where they come from.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +272,57 @@ and D1 to D10 say where they come from.
      - low
      - Not built yet: the limiter fit on a power sweep belongs to the model work.
      - none yet
+   * - E1
+     - With every inductance solved from the drawing carried at the lna_core pins (in1 32.1,
+       e1 32.6, dret1 45.2, out1 74.1 pH with couplings of 0.47 to 0.74, in2 5.7, out2 36.5 pH,
+       switch strap 4.88 pH), the rf bench at typ reads mu 0.978 and mu' 0.831 at 128 GHz. The
+       core has no ground plane, and stage 1 finds ground metal 3.6 to 5.85 um from its devices.
+     - critical
+     - Open: a continuous ground plane under the core, a new solve, every figure carried with
+       its coupling, and a re-tune with make networks. Two probes put the wire budgets that
+       work at about 6 pH on each input wire, 12 pH on each output wire, stage-1 returns under
+       1.1 pH and no coupling of 0.1 or more. Listed in signoff/pending (inductance).
+     - make em table; rf bench at every corner with the solved figures carried
+   * - E2
+     - make networks stopped at once from a clean clone (Error 127): its per-corner loop was
+       deleted with the move of its bench into the sign-off configuration, and no test ran it.
+     - high
+     - One signoff sim for the measuring corners and one for the confirming corners, and a
+       ROUNDS variable for a short search.
+     - tests/test_bench_copies.py runs make networks CORNERS=typ CONFIRM_CORNERS=typ ROUNDS=1
+       on a copy of the project
+   * - E3
+     - The rf bench did not converge at tt, 2.375 V, 85 C, inside the specified range, and at
+       slow_hot after small changes of the circuit. Over 864 operating points every hand
+       nodeset or stepping option failed at 2 to 5 hot band-1 points.
+     - high
+     - CONTINUATION_FIX
+     - CONTINUATION_RUN
+   * - E4
+     - The 'tool:' inductance row named layout/straps.py as its stand-in, which passes the 3 pH
+       budgets while the solve reads the switch strap at 4.88 pH and dret1 at 45.2 pH.
+     - medium
+     - Open: the committed solve becomes the stand-in when the solved figures are carried.
+       The pending row now says plainly that the present stand-in does not hold.
+     - signoff/pending (inductance)
+   * - E5
+     - In-channel flatness was printed nowhere. At typ the low band moves 1.87 dB over 119 to
+       121 GHz and peaks at 123 GHz; at fast_cold it moves 1.95 dB and the high band 1.22 dB.
+     - medium
+     - The rf bench prints the ripple over each centre +-1 GHz from a 21-point sweep at the
+       picked codes, the 3-dB bandwidth around each centre with its edges, and the gain peak,
+       and the datasheet shows them. Stretch rows ripple_low and ripple_high hold the 1 dB aim.
+       make networks weighs the ripple above 1 dB; the re-tune that uses it waits for E1.
+     - rf bench at every corner, stretch rows ripple_low and ripple_high (listed in
+       signoff/pending while they miss), tests/test_measure.py
+   * - E6
+     - A failed meas keeps its vector's value in the plot, so a reading that misses inside a
+       node loop of the headroom bench, or in the second state of the dc bench, would repeat
+       the previous figure.
+     - low
+     - Every measured vector is set to a value its check rejects right before its meas, and
+       the bench stops with an error naming the node and time. In the power bench each iref
+       level is a new plot, where a failed meas leaves no vector and an avg window past the
+       run reads 0; both are rejected by its 1 mW check.
+     - tests/test_bench_copies.py runs a copy of the headroom bench with a reading past the
+       end of the run
