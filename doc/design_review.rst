@@ -296,8 +296,15 @@ and D1 to E6 say where they come from.
        slow_hot after small changes of the circuit. Over 864 operating points every hand
        nodeset or stepping option failed at 2 to 5 hot band-1 points.
      - high
-     - CONTINUATION_FIX
-     - CONTINUATION_RUN
+     - Each band and code's operating point is found by a dc sweep of temperature from 27 C
+       at the run's supply, and its last point nodesets every node (826 in the rf bench) of
+       a deck of its own for the sp and noise analyses. The hand nodesets and their
+       temperature shift are gone. The rf, stages, networks and model benches use it
+       (swelna_rf/operating.py), and a failed or short sweep fails the bench. The rf bench at
+       typ prints the same figures in 101 s against 32 s.
+     - rf bench over 2.375, 2.5 and 2.625 V by -40, 27 and 85 C at tt, every point
+       converged (design notes, rf bench over supply and temperature); rf bench at every
+       locked corner and 10 mismatch samples; tests/test_operating.py
    * - E4
      - The 'tool:' inductance row named layout/straps.py as its stand-in, which passes the 3 pH
        budgets while the solve reads the switch strap at 4.88 pH and dret1 at 45.2 pH.
