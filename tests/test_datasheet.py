@@ -91,18 +91,14 @@ def test_record_beside_the_datasheet(case, capsys):
 
 
 def test_committed_record_gives_the_committed_table():
-    # the datasheet in doc/ must show, row by row, what its committed record of the run holds; a project
-    # row added since that run has no value in it, but every locked row must
+    # the datasheet in doc/ must show, row by row, what its committed record of the run holds
     config = datasheet.load_config(ROOT / "signoff" / "swelna.toml", ROOT)
-    locked = datasheet.load_config(ROOT / "signoff" / "swelna.limits.toml", ROOT)
     typical = datasheet.typical_corner(config)
     path = ROOT / "doc" / datasheet.RECORD
     assert path.read_text().startswith(datasheet.RECORD_HEAD + "sign-off run")
     values = datasheet.read_values(path, config)
-    recorded = {value.row for value in values}
-    assert {row.name for row in locked.rows} <= recorded
     shown = electrical_rows((ROOT / "doc" / datasheet.DATASHEET).read_text())
-    for row in (row for row in config.rows if row.name in recorded):
+    for row in config.rows:
         summary = summarize(row, values, typical, "extracted")
         cells = shown[row.about]
         assert [cells["min"], cells["typ"], cells["max"]] == [

@@ -34,16 +34,16 @@ It runs from 2.375 to 2.625 V over -40 to 85 C.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration at revision
-c559e29, with lna_core and band_switch extracted from their drawings (capacitance only; the
+54eca35 (CI on a clean clone), with lna_core and band_switch extracted from their drawings (capacitance only; the
 strap inductances are the budgets of `spice/budgets.spice`) and band_driver and bias_trim
 simulated as schematics. signoff's own table therefore labels every row "met on the
 schematic", although each transistor row runs on the extracted core. Corners are typ (tt,
 2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C), slow_cold (ss, 2.375 V, -40 C) and fast_cold
 (ff, 2.625 V, -40 C), with ten mismatch samples at typ. Gain is taken after trim, with codes
 picked at 27 C and 2.5 V at each process corner and held; untrimmed means code 4 in both
-bands. All three configurations end in SIGNOFF PASS. The stretch row of untrimmed balance
-misses at typ and fast_cold, and `signoff/pending` lists that miss beside the inductance
-that the top level does not carry yet. `doc/datasheet.md` gives every row with min, typ
+bands. All three configurations end in SIGNOFF PASS. The stretch rows of untrimmed balance
+and of channel ripple miss at some corners, and `signoff/pending` lists those misses beside
+the inductance that the top level does not carry yet. `doc/datasheet.md` gives every row with min, typ
 and max, and `doc/datasheet_values.csv` is the run's record.
 
 | Row | Limit | Worst | Where | Source |
@@ -70,6 +70,8 @@ and max, and `doc/datasheet_values.csv` is the run's record.
 | input P1dB at 140 GHz (stretch) | at least -18 dBm | -17.2 dBm | fast_cold | model |
 | iref wake point | at most 90 uA | 42.5 uA | fast_cold | bias_trim schematic |
 | untrimmed balance (stretch) | at most 1.5 dB | 3.85 dB, missed | fast_cold | extracted core |
+| gain ripple, 119 to 121 GHz (stretch) | at most 1 dB | 1.95 dB, missed | fast_cold | extracted core |
+| gain ripple, 139 to 141 GHz (stretch) | at most 1 dB | 1.22 dB, missed | fast_cold | extracted core |
 
 | Corner | Codes (120, 140 GHz) | Gain after trim (dB) | Gain at code 4 (dB) | NF (dB) | Worst S11 (dB) | Least mu above 20 GHz |
 |---|---|---|---|---|---|---|
@@ -77,6 +79,18 @@ and max, and `doc/datasheet_values.csv` is the run's record.
 | slow_hot | 6, 7 | 12.73, 12.40 | 11.31, 10.51 | 8.30, 8.86 | -26.0, -13.1 | 1.166 |
 | slow_cold | 6, 7 | 18.00, 18.59 | 16.93, 17.19 | 5.76, 5.95 | -18.2, -12.3 | 1.133 |
 | fast_cold | 7, 2 | 20.80, 21.28 | 19.19, 23.04 | 3.86, 3.85 | -11.8, -11.5 | 1.090 |
+
+| Corner | Ripple over the channel (dB) | 3-dB band, 120 GHz (GHz) | 3-dB band, 140 GHz (GHz) | Gain peaks (GHz) |
+|---|---|---|---|---|
+| typ | 1.87, 0.55 | 116.9 to 128.6 | 133.3 to 150.4 | 123, 142 |
+| slow_hot | 0.18, 0.50 | 114.7 to 124.5 | 125.9 to 146.7 | 120, 137 |
+| slow_cold | 0.59, 0.29 | 115.8 to 125.2 | 129.3 to 147.0 | 121, 139 |
+| fast_cold | 1.95, 1.22 | 116.5 to 134.4 | 134.8 to 158.4 | 127, 148 |
+
+The ripple is the highest less the lowest |S21| within 1 GHz of the band centre at the
+picked code. The 3-dB band runs between the frequencies on either side of the centre where
+|S21| first falls 3 dB below its value at the centre. Both bands peak above their centres
+at typ and fast_cold, which sets the ripple there.
 
 `doc/datasheet_curves.png` shows |S21|, |S11| and the noise figure against frequency at typ
 at the picked codes.
@@ -94,7 +108,7 @@ short runs of the extracted core, runs the model in Icarus Verilog through
 where the gain law was not fitted unless a picked code is 0 or 7.
 
 The table below is from the sign-off run at 24174f9, before the core was redrawn; the run at
-c559e29 reads 0.21 dB for the model against the transistors at typ, and the datasheet gives
+54eca35 reads 0.21 dB for the model against the transistors at typ, and the datasheet gives
 its P1dB and settling figures.
 
 | Corner | Codes | Model against transistors, 120 / 140 GHz (dB) | Worst over codes 1 to 6 (dB) | Input P1dB, 120 / 140 GHz (dBm) | Settling after a band step, rise / fall (ns) |

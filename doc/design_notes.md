@@ -706,3 +706,13 @@ confirming corners, and takes the number of search rounds as `ROUNDS`. A unit te
 `make networks CORNERS=typ CONFIRM_CORNERS=typ ROUNDS=1` on a copy of the project: it
 measured the core, predicted 25 candidates, kept the committed values and confirmed every
 locked rf row at typ in 80 s, layout included.
+
+## CI run time with the continuation
+
+.ci/run on a clean clone of 54eca35 with an empty HOME, on the 8-core machine with nothing
+else running, took 24 min 20 s against 9 min 33 s for 9094059. The unit tests took 4 min 48
+s, of which the short `make networks` run and the planted headroom reading on copies of the
+project take most. The spec check of swelna took 587 s and its faults 195 s, and lna_core's
+spec check 370 s. The rise comes from the rf bench, whose 85 C runs spend most of their time
+in the gmin steps of band 0 (see the operating point of the rf bench). Every configuration
+ended in SIGNOFF PASS, with spec 19 of 19 and faults 2 of 2 in swelna.
