@@ -693,7 +693,9 @@ settling time, past the end of each run, now stops at its first reading ('error:
 measured at 2.09E-06 s', 8 s on the schematic at typ, 85 C). The unpatched bench with the
 same reading ran to the end (31 s) and was voided only by signoff's own check of failed
 measures. `tests/test_bench_copies.py` applies that patch to a copy of the project and
-runs it.
+runs it. `make resistance CORNER=typ` with the checked measures (72771e8, lna_core extracted
+with resistance) printed 58.99 mW at code 7, stage currents of 6.818 and 8.894 mA and a
+worst Vce of 1.263 V in 32 s.
 
 ## make networks from a clean clone
 
