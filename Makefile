@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LAYOUT_CELLS := lna_core band_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps netlists layout rf bench networks resistance test signoff pending datasheet em clean
+.PHONY: all deps netlists drawing layout rf bench networks resistance test signoff pending datasheet em clean
 
 all: rf
 
@@ -26,11 +26,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 # each drawing script runs in its own folder and leaves CELL.gds, its .mag files, straps.txt
-# and density.txt there; every strap estimate must stay within its budget in spice/budgets.spice,
-# and every DC path within the current-density limits of the kit
-layout: $(LAYOUT_CELLS:%=build/layout/%/done)
+# and density.txt there; the strap estimates are printed beside their solves, and every DC path
+# must stay within the current-density limits of the kit
+drawing: $(LAYOUT_CELLS:%=build/layout/%/done)
 	$(PYTHON) layout/straps.py
 	$(PYTHON_EXE) layout/density.py
+
+# doc/inductance.md must be solved from the drawing just made, with every solved figure and
+# coupling carried in spice/budgets.spice
+# The benches and make em take the drawing alone, since this check fails after every change
+# of a drawing until make em has solved it again.
+layout: drawing
+	$(PYTHON_EXE) layout/inductance.py
 
 build/layout/%/done: layout/%.tcl layout/drawing.tcl layout/kit_cells.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
@@ -40,11 +47,11 @@ build/layout/%/done: layout/%.tcl layout/drawing.tcl layout/kit_cells.py
 	@touch $@
 
 # trim search and S-parameters at one corner
-rf: deps netlists layout
+rf: deps netlists drawing
 	signoff sim signoff/swelna.toml rf --corner $(CORNER)
 
 # any other bench at one corner: make bench BENCH=switch CORNER=slow_hot
-bench: deps netlists layout
+bench: deps netlists drawing
 	signoff sim signoff/swelna.toml $(BENCH) --corner $(CORNER)
 
 # re-tune of the networks on the extracted core: measure the core at each of CORNERS, search
@@ -59,7 +66,7 @@ empty :=
 comma := ,
 corner_list = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
 
-networks: deps netlists layout
+networks: deps netlists drawing
 	rm -rf build/networks/measure build/networks/confirm $(CORNERS:%=build/networks/%)
 	signoff sim signoff/swelna.toml networks --corner $(call corner_list,$(CORNERS)) --samples 0 \
 		-j $(NETWORKS_JOBS) --out build/networks/measure
@@ -69,7 +76,7 @@ networks: deps netlists layout
 	$(PYTHON) -m swelna_rf.networks confirm $(CONFIRM_CORNERS)
 
 # operating point with lna_core extracted with wire and via resistance, outside CI
-resistance: deps netlists layout
+resistance: deps netlists drawing
 	signoff sim benches/resistance.toml dc --corner $(CORNER)
 
 test: deps netlists
@@ -99,7 +106,7 @@ build/em/venv/done: layout/em_requirements.txt
 	build/em/venv/bin/pip install -q -r layout/em_requirements.txt
 	@touch $@
 
-em: layout build/em/venv/done
+em: drawing build/em/venv/done
 	build/em/venv/bin/python layout/em.py --np 3
 
 clean:

@@ -1,9 +1,11 @@
 """usage: python3 layout/straps.py [STRAPS.txt ...]
 
+Closed-form strap estimates, beside the solved figures of doc/inductance.md.
 With no argument every build/layout/CELL/straps.txt is read, and a drawn cell
-without one is an error.
+without one is an error. The folder of a straps.txt names its cell.
 """
 
+import importlib.util
 import math
 import re
 import sys
@@ -29,7 +31,10 @@ ALIASES = {"via": "via1", "v1": "via1", "v2": "via2", "v3": "via3", "v4": "via4"
 for level in range(1, 8):
     ALIASES[f"m{level}"] = ALIASES[f"met{level}"] = f"metal{level}"
 
-BUDGETS = ROOT / "spice" / "budgets.spice"
+TABLE = ROOT / "doc" / "inductance.md"
+
+# an estimate further than this from its solve is not used
+AGREEMENT = 0.2
 
 
 class StrapError(Exception):
@@ -127,16 +132,21 @@ def combine(straps):
     return totals, branches
 
 
-def budgets():
-    if not BUDGETS.is_file():
-        raise StrapError(f"{BUDGETS}: missing")
+def solved(path=None):
+    """Solved figures of doc/inductance.md by cell and fed parameter."""
+    spec = importlib.util.spec_from_file_location("inductance", ROOT / "layout" / "inductance.py")
+    inductance = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(inductance)
+    try:
+        rows, _, _ = inductance.read_table(path or TABLE)
+    except inductance.InductanceError as error:
+        raise StrapError(str(error))
     found = {}
-    for line in BUDGETS.read_text().splitlines():
-        match = re.match(r"\s*\.param\s+lstrap_(\w+)\s*=\s*([0-9.eE+-]+)p\s*$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if not found:
-        raise StrapError(f"{BUDGETS}: no lstrap_ budgets")
+    for row in rows:
+        key = (row["cell"], row["feeds"])
+        if key in found:
+            raise StrapError(f"{row['where']}: {row['feeds']} of {row['cell']} fed by two sources")
+        found[key] = row["solved"]
     return found
 
 
@@ -153,8 +163,7 @@ def default_files():
 def main(argv):
     try:
         files = [Path(arg) for arg in argv[1:]] or default_files()
-        limits = budgets()
-        over = []
+        figures = solved()
         for path in files:
             straps = read_straps(path)
             for name, value in straps.items():
@@ -163,17 +172,16 @@ def main(argv):
             for budget, total in totals.items():
                 for branch, value in branches.get(budget, {}).items():
                     print(f"{budget}.{branch} = {value:.2f} pH")
-                if budget not in limits:
-                    raise StrapError(f"{path}: no budget lstrap_{budget} for the straps of {budget}")
-                print(f"lstrap_{budget} = {total:.2f} pH (budget {limits[budget]:g} pH)")
-                if total > limits[budget]:
-                    over.append(f"lstrap_{budget} = {total:.2f} pH over its budget of {limits[budget]:g} pH")
+                figure = figures.get((path.parent.name, f"lstrap_{budget}"))
+                if figure is None:
+                    print(f"lstrap_{budget} = {total:.2f} pH, not solved")
+                    continue
+                verdict = ", not used" if abs(total - figure) > AGREEMENT * figure else ""
+                print(f"lstrap_{budget} = {total:.2f} pH, solved {figure:.2f} pH, solved / estimate {figure / total:.2f}{verdict}")
     except StrapError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in over:
-        print(f"error: {line}", file=sys.stderr)
-    return 1 if over else 0
+    return 0
 
 
 if __name__ == "__main__":

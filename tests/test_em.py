@@ -1,3 +1,4 @@
+import datetime
 import importlib.util
 from pathlib import Path
 
@@ -264,3 +265,40 @@ def test_rectangle_is_symmetric_and_grows():
     assert em.rectangle(18, 22, 1.1) == pytest.approx(em.rectangle(22, 18, 1.1))
     assert em.rectangle(36, 22, 1.1) > em.rectangle(18, 22, 1.1)
     assert em.rectangle(18, 22, 0.5) > em.rectangle(18, 22, 1.1)
+
+
+# table writer
+
+
+def test_table_records_each_drawing(tmp_path, monkeypatch):
+    monkeypatch.setattr(em, "revision", lambda: "abc1234")
+    spec = importlib.util.spec_from_file_location("inductance", ROOT / "layout" / "inductance.py")
+    inductance = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(inductance)
+
+    (pair,) = em.read_loops(write(tmp_path, PAIR))
+    (single,) = em.read_loops(write(tmp_path, LOOP.replace("loop lna_core e2", "loop band_switch e2"), "single.txt"))
+    reference, _, closed = em.reference(em.read_stack())
+    results = [
+        {"loop": reference, "result": {"matrix": [[18.11]], "tetrahedra": 98346, "seconds": 56.0}, "estimates": {"reference": closed}},
+        {"loop": pair, "result": {"matrix": [[5.0, -1.5], [-1.5, 3.0]], "tetrahedra": 1200, "seconds": 30.0},
+         "estimates": {"lstrap_e2": 1.5}},
+        {"loop": single, "result": {"matrix": [[0.73]], "tetrahedra": 800, "seconds": 12.0}, "estimates": {}},
+    ]
+    digests = {"lna_core": "0123456789abcdef", "band_switch": "fedcba9876543210"}
+    path = tmp_path / "inductance.md"
+    em.write_table(results, path, datetime.datetime(2026, 1, 2), digests)
+    text = path.read_text()
+    assert "| Cell | Drawing digest |\n|---|---|\n| band_switch | fedcba9876543210 |\n| lna_core | 0123456789abcdef |\n" in text
+    assert "| lna_core | stage2 (e2) | lstrap_e2 | 3.00 | 1.50 | 2.00 | 1200 | 2 | 30 |" in text
+
+    solved, couplings, found = inductance.read_table(path)
+    assert found == digests
+    assert [(row["cell"], row["source"], row["feeds"], row["solved"]) for row in solved] == [
+        ("reference", "bar", "none", 18.11),
+        ("lna_core", "in2", "lwire_in2", 5.0),
+        ("lna_core", "e2", "lstrap_e2", 3.0),
+        ("band_switch", "e2", "lstrap_e2", 0.73),
+    ]
+    # -1.5 / sqrt(5 * 3)
+    assert [(row["first"], row["second"], row["coupling"]) for row in couplings] == [("in2", "e2", pytest.approx(-0.387, abs=1e-3))]

@@ -11,6 +11,11 @@ spec.loader.exec_module(straps)
 C0 = 299_792_458.0
 
 
+@pytest.fixture(autouse=True)
+def solved(cases, monkeypatch):
+    monkeypatch.setattr(straps, "TABLE", cases / "straps_solved.md")
+
+
 def write(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "straps.txt"
@@ -53,37 +58,47 @@ def test_magic_aliases():
     assert straps.inductance(1, 4, "v1") == straps.inductance(1, 4, "via1")
 
 
-def test_branches_in_parallel_after_series(tmp_path, capsys, monkeypatch):
-    budgets = tmp_path / "budgets.spice"
-    budgets.write_text(".param lstrap_switch = 3p\n.param lstrap_ret = 50p\n")
-    monkeypatch.setattr(straps, "BUDGETS", budgets)
+def test_branches_in_parallel_after_series(tmp_path, capsys):
     path = write(tmp_path / "cell", "# devices\nswitch.q1_a 2 2 metal7\nswitch.q1_b 1 2 metal7 # tail\n"
                                     "switch.q2_a 2 2 metal7\nret_bar 9 0.24 metal1 distributed\nret_stack 3 4 via4\n")
     assert straps.main(["straps.py", str(path)]) == 0
     out = capsys.readouterr().out
     q1 = straps.inductance(2, 2, "metal7") + straps.inductance(1, 2, "metal7")
     q2 = straps.inductance(2, 2, "metal7")
-    assert f"lstrap_switch = {q1 * q2 / (q1 + q2):.2f} pH" in out
+    assert f"lstrap_switch = {q1 * q2 / (q1 + q2):.2f} pH, not solved" in out
     ret = straps.inductance(9, 0.24, "metal1") / 3 + straps.inductance(3, 4, "via4")
-    assert f"lstrap_ret = {ret:.2f} pH" in out
+    assert f"lstrap_ret = {ret:.2f} pH, not solved" in out
 
 
-def test_over_budget_fails(tmp_path, capsys, monkeypatch):
-    budgets = tmp_path / "budgets.spice"
-    budgets.write_text(".param lstrap_ret = 1p\n")
-    monkeypatch.setattr(straps, "BUDGETS", budgets)
-    path = write(tmp_path / "cell", "ret_strap 20 1 metal7\n")
+def test_estimate_beside_its_solve(tmp_path, capsys):
+    # 7.33 pH against 8.50 pH is within a fifth of the solve, against 6.00 pH it is not
+    path = write(tmp_path / "bench", "ret_strap 10 2 metal7\ndret_strap 10 2 metal7\nfret_strap 10 2 metal7\n")
+    assert straps.main(["straps.py", str(path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "lstrap_ret = 7.33 pH, solved 8.50 pH, solved / estimate 1.16" in out
+    assert "lstrap_dret = 7.33 pH, solved 6.00 pH, solved / estimate 0.82, not used" in out
+    assert "lstrap_fret = 7.33 pH, not solved" in out
+
+
+def test_estimate_over_its_budget_passes(tmp_path, capsys):
+    path = write(tmp_path / "bench", "ret_strap 20 1 metal7\n")
+    assert straps.main(["straps.py", str(path)]) == 0
+    assert "lstrap_ret = 17.42 pH, solved 8.50 pH, solved / estimate 0.49, not used" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, "missing"),
+    ("| 8.50 |", "| 8,50 |", "not a number"),
+    ("| lstrap_dret | 6.00 |", "| lstrap_ret | 6.00 |", "fed by two sources"),
+])
+def test_unreadable_table_fails(tmp_path, capsys, monkeypatch, cases, old, new, message):
+    table = tmp_path / "inductance.md"
+    if old is not None:
+        table.write_text((cases / "straps_solved.md").read_text().replace(old, new))
+    monkeypatch.setattr(straps, "TABLE", table)
+    path = write(tmp_path / "bench", "ret_strap 10 2 metal7\n")
     assert straps.main(["straps.py", str(path)]) == 1
-    assert "over its budget" in capsys.readouterr().err
-
-
-def test_strap_without_budget_fails(tmp_path, capsys, monkeypatch):
-    budgets = tmp_path / "budgets.spice"
-    budgets.write_text(".param lstrap_ret = 10p\n")
-    monkeypatch.setattr(straps, "BUDGETS", budgets)
-    path = write(tmp_path / "cell", "other_strap 2 1 metal7\n")
-    assert straps.main(["straps.py", str(path)]) == 1
-    assert "no budget" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path, capsys):

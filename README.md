@@ -146,10 +146,19 @@ measures them in the GDS; `make layout` prints the table and fails on any path o
 limit. The worst ratios are 0.91 in lna_core and 0.79 in band_switch.
 
 Magic extracts no inductance. `make em` (outside CI) solves the straps, returns and RF wires
-of both cells in 3D with Palace from the drawn GDS and writes `doc/inductance.md`. The top
-level still carries the 3 pH strap budgets of `spice/budgets.spice`, which the closed-form
-estimates of `layout/straps.py` check in `make layout`, because the solved switch strap
-(4.88 pH) and the stage-1 loops are not yet carried; `signoff/pending` says why.
+of both cells in 3D with Palace from the drawn GDS and writes `doc/inductance.md`, which
+records a digest of each cell's drawing, taken over its flattened geometry and labels so that
+the dates in the GDS do not change it. The committed table is the gate of `make layout`.
+`layout/inductance.py` prints every solved figure beside the value that `spice/budgets.spice`
+carries for it and fails when a cell's digest differs from the GDS just drawn, when a solved
+figure is over its carried value, or when a coupling of 0.1 or more is not carried as
+`.param k_A_B` with its sign and its magnitude rounded up to two digits. The closed-form
+estimates of `layout/straps.py` are printed beside the solves and gate nothing. The benches
+and `make em` need only `make drawing`, which draws both cells and checks their current
+density, so that a changed drawing can be solved and simulated. The present table records
+no digest, and the top level still carries the 3 pH strap budgets and no wire
+inductance, so `make layout` fails until the redrawn core is solved and its figures are
+carried; `signoff/pending` says why.
 `make resistance CORNER=typ` runs the operating point with lna_core extracted with
 resistance.
 
@@ -183,7 +192,7 @@ make test
 ```
 
 `make bench BENCH=switch CORNER=slow_hot` runs any one bench at one corner, `make layout`
-draws both cells and checks their strap estimates, and `make signoff` runs the three
+draws both cells and checks their current density and their solved inductance, and `make signoff` runs the three
 sign-off configurations. CI (`.ci/run`) installs what it uses, runs `make test` and
 `make layout`, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`. The network design charts come from the design bench stages and

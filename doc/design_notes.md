@@ -202,6 +202,22 @@ switch strap needs the plate fed lower in the stack or a shorter ground return, 
 needs a ground plane under its devices before its loops mean what the top level's
 inductors mean; the networks are then re-tuned with `make networks`.
 
+`make layout` gates on the committed solve and no longer on the closed-form estimates of
+layout/straps.py, which the solve at 5ba60dc places from 0.22 (dret2) to 15.7 (dret1) times
+their value. layout/em.py records in doc/inductance.md a digest of each solved cell, taken
+over the flattened geometry of every layer with its labels, so the dates that Magic writes
+into the GDS leave it unchanged. layout/inductance.py takes the digest of the cell just
+drawn and fails when it differs from the recorded one. It also fails when a solved figure
+is over the value that its Feeds parameter carries in spice/budgets.spice, or when a coupling
+of 0.1 or more is not carried there as `k_A_B` (A and B in the order of the Sources column)
+with the solved sign and its magnitude rounded up to two digits, at or above the solved
+magnitude and less than 0.01 over it.
+layout/straps.py still prints its estimates beside the solves and marks one more than 20%
+from its solve as not used.
+The benches and `make em` depend on `make drawing`, which draws the cells and checks
+their current density without the table, because a changed drawing must be solved before
+`make layout` can pass.
+
 ## Network re-tune on the redrawn core
 
 **Failure.** After lna_core and band_switch were redrawn for current density, the networks
