@@ -72,7 +72,7 @@ foreach order 1 2 3 4
   alterparam tiref=$&tiref
   alterparam tsettle=$&tsettle
   reset
-  save v(xdut.xcore.c1) v(xdut.e1) v(xdut.out1) v(xdut.xcore.c3) v(xdut.e2) v(xdut.out2)
+  save v(xdut.xcore.xcore.c1) v(xdut.xcore.ce1) v(xdut.xcore.cout1) v(xdut.xcore.xcore.c3) v(xdut.xcore.e2) v(xdut.xcore.cout2)
   + v(xdut.ibias1) v(xdut.ibias2) v(xdut.xismn.sw)
   * Every pwl corner is a breakpoint, where the step restarts small and then grows only as
   * the truncation error allows, so tmax bounds the quiet stretches between edges. A 0.1 ns
@@ -80,10 +80,10 @@ foreach order 1 2 3 4
   tran 0.1n $&tstop 0 2n
 
   * collector-emitter voltage of every npn
-  let vq1 = v(xdut.xcore.c1) - v(xdut.e1)
-  let vq2 = v(xdut.out1) - v(xdut.xcore.c1)
-  let vq3 = v(xdut.xcore.c3) - v(xdut.e2)
-  let vq4 = v(xdut.out2) - v(xdut.xcore.c3)
+  let vq1 = v(xdut.xcore.xcore.c1) - v(xdut.xcore.ce1)
+  let vq2 = v(xdut.xcore.cout1) - v(xdut.xcore.xcore.c1)
+  let vq3 = v(xdut.xcore.xcore.c3) - v(xdut.xcore.e2)
+  let vq4 = v(xdut.xcore.cout2) - v(xdut.xcore.xcore.c3)
   let vqm1 = v(xdut.ibias1)
   let vqm2 = v(xdut.ibias2)
   let vqswitch = 0 - v(xdut.xismn.sw)

@@ -184,30 +184,24 @@ crossing c3_via1 $stage2 via1 62.5 [expr {$upper - 4.5}] 82.0 [expr {$upper - 3.
 rect metal1 15.025 $bar_low 24.7 [expr {$upper - 1.02}]
 rect metal1 62.8 $bar_low 81.95 [expr {$upper - 1.02}]
 
-# e1 stack of q1 up to a TopMetal2 plate
+# e1 stack of q1 up to a Metal5 tab over the ground plane, the pin
 
-foreach {left right} {15.075 24.325} {
-    foreach cut {via2 via3 via4 via5} {
-        rect $cut [expr {$left + 0.1}] 11.68 [expr {$right - 0.1}] 12.3
-    }
-    foreach metal {metal3 metal4 metal5} {
-        rect $metal $left 11.58 $right 12.4
-    }
-    rect metal6 [expr {$left - 0.475}] 10.54 [expr {$right + 0.475}] 13.44
-    rect via6 [expr {$left + 0.025}] 11.04 [expr {$right - 0.025}] 12.94
-    rect metal7 [expr {$left - 0.475}] 10.54 [expr {$right + 0.475}] 13.44
+foreach cut {via2 via3 via4} {
+    rect $cut 15.175 11.68 24.225 12.3
 }
-rect metal7 20.3 0 24.8 10.6
-crossing e1_line $stage1 metal7 19.0 5.0 26.0 5.0
-foreach cut {via2 via3 via4 via5} {
+foreach metal {metal3 metal4} {
+    rect $metal 15.075 11.58 24.325 12.4
+}
+rect metal5 15.075 9.5 24.325 12.4
+crossing e1_tab $stage1 metal5 14.0 10.5 24.45 10.5
+foreach cut {via2 via3 via4} {
     crossing q1_emitter_$cut $stage1 $cut 14.5 11.0 25.0 13.0
 }
 
-# in1 riser and line to the bottom edge
+# in1 riser, its TopMetal2 pad the pin
 
 rect metal1 16.5 5.6 17.1 10.98
 riser 16.8 5.6 1 7
-rect metal7 15.35 0 18.25 7.05
 rect metal1 16.8 6.35 19.48 6.65
 
 # e2 plate down to a pad beside the ground rail
@@ -239,12 +233,12 @@ stack 15.175 $rise_low 24.225 $rise_top 1 5
 rect via5 15.175 $rise_low 24.225 $rise_top
 rect metal6 14.75 [expr {$upper + 1.9}] 24.65 [expr {$upper + 4.0}]
 rect via6 15.075 [expr {$upper + 2.0}] 24.325 [expr {$upper + 3.9}]
-rect metal7 14.575 [expr {$upper + 1.8}] 46.5 [expr {$upper + 4.3}]
+rect metal7 14.575 [expr {$upper + 1.8}] 27.5 [expr {$upper + 4.3}]
 crossing q2_collector $stage1 metal1 14.0 [expr {$collector_low + 0.6}] 26.0 [expr {$collector_low + 0.6}]
 foreach cut {via1 via2 via3 via4 via5 via6} {
     crossing q2_$cut $stage1 $cut 14.5 [expr {$rise_low - 0.5}] 25.0 [expr {$rise_top + 0.5}]
 }
-crossing out1_line $stage1 metal7 40.0 [expr {$upper + 1.0}] 40.0 [expr {$upper + 5.0}]
+crossing out1_line $stage1 metal7 26.0 [expr {$upper + 1.0}] 26.0 [expr {$upper + 5.0}]
 
 set plate_top [expr {$upper + 4.5}]
 set column_top [expr {$upper + 5.2}]
@@ -263,7 +257,7 @@ rect metal5 $plate_west [expr {$rise_low - 0.1}] 87.0 $column_top
 rect via5 71.95 $rise_low 86.9 [expr {$column_top - 0.1}]
 rect metal6 71.5 [expr {$rise_low - 0.45}] 87.35 [expr {$column_top + 0.45}]
 rect via6 71.6 [expr {$rise_low - 0.3}] 87.2 [expr {$column_top + 0.2}]
-rect metal7 $plate_west [expr {$rise_low - 0.8}] 101.5 [expr {$column_top + 0.8}]
+rect metal7 $plate_west [expr {$rise_low - 0.8}] 91.0 [expr {$column_top + 0.8}]
 
 # Metal1 (0.110 ohm/sq) and Metal2 (0.088) share the current of the strip west of the
 # rise by their conductance.
@@ -276,16 +270,16 @@ crossing q4_via1 $stage2 via1 62.5 [expr {$rise_low - 0.5}] 82.0 [expr {$column_
 crossing q4_west_metal1 [expr {$west_current * $metal1_share}] metal1 70.9 [expr {$upper + 0.8}] 70.9 [expr {$upper + 4.8}]
 crossing q4_west_metal2 [expr {$west_current * (1 - $metal1_share)}] metal2 70.9 [expr {$upper + 0.8}] 70.9 [expr {$upper + 5.6}]
 foreach metal {metal2 metal3 metal4} {
-    crossing q4_$metal [expr {$stage2 / 3.0}] $metal 81.8 [expr {$rise_low - 0.5}] 81.8 [expr {$column_top + 0.5}]
+    crossing q4_$metal [expr {$stage2 / 3.0}] $metal 81.8 [expr {$rise_low - 0.25}] 81.8 [expr {$column_top + 0.5}]
 }
 foreach cut {via2 via3 via4 via5 via6} {
     crossing q4_$cut $stage2 $cut 62.5 [expr {$rise_low - 0.5}] 90.5 [expr {$column_top + 0.5}]
 }
-crossing out2_line $stage2 metal7 95.0 [expr {$upper + 1.0}] 95.0 [expr {$upper + 7.0}]
+crossing out2_line $stage2 metal7 89.5 [expr {$upper + 1.0}] 89.5 [expr {$upper + 7.0}]
 
 # casc1 into ct1 and cl1
-# The e1 and out1 TopMetal1 pads leave only a short TopVia1 row right above the
-# bar end, so a full-height column stands 2.6 um further on. Below TopMetal1
+# The out1 TopMetal1 pad leaves only a short TopVia1 row right above the bar
+# end, so a full-height column stands 2.6 um further on. Below TopMetal1
 # the two columns are one block, so their currents share one wide path.
 
 stack 24.7 8.1 28.85 19.2 1 2
@@ -626,6 +620,37 @@ foreach {left right} {0.5 38.2 40.0 92.85 138.5 176.2} {
 rect metal4 0 84.0 186.0 88.0
 rect metal4 176.2 81.0 186.0 89.0
 
+# ground plane of stage 1
+# Metal4 runs under the in1 and e1 pins, over both devices between the e1
+# stack and the q2 rise, and under the out1 pin, so that every stage-1 loop
+# closes within a few micrometres of its device. It joins the rail, the qm1
+# ground bar, the ptap rail and the ground under ct1. Wide Metal4 keeps 0.6 um
+# from other nets (M4.f).
+
+rect metal4 9.5 0 24.3 11.3
+rect metal4 24.3 0 29.6 7.4
+rect metal4 0 11.2 14.8 12.7
+rect metal4 0 12.7 24.3 21.1
+rect metal4 9.5 19.3 29.6 21.1
+rect metal4 24.7 19.3 47.0 25.5
+
+# Erasing Metal4 also takes the Via3 and Via4 of the in1 riser, so it is
+# drawn again.
+box [um 15.95] [um 4.75] [um 17.65] [um 6.45]
+erase metal4
+riser 16.8 5.6 1 7
+
+rect ptap 10.0 7.2 15.0 8.2
+rect ptapc 10.2 7.4 14.8 8.0
+rect metal1 9.9 7.1 15.1 8.3
+stack 10.2 7.4 14.8 8.0 1 4
+
+# ground plane of stage 2, under and beside the out2 pin
+
+rect metal4 80.4 19.3 101.5 21.1
+rect metal4 84.3 7.0 101.5 21.1
+rect metal4 90.4 21.1 101.5 26.8
+
 # ground under the return pads
 
 rect metal4 29.6 0 44.6 20.3
@@ -638,12 +663,12 @@ rect metal4 100.5 0 106.0 9.5
 
 pin vcc metal3 [expr {$switch_x - 8}] 149.0 [expr {$switch_x + 8}] 150.0 1
 pin gnd metal4 0 2.0 1.5 4.0 2
-pin in1 metal7 15.35 0 18.25 2.0 3
-pin e1 metal7 20.3 0 24.8 2.0 4
-pin out1 metal7 43.5 [expr {$upper + 2.3}] 46.5 [expr {$upper + 4.3}] 5
+pin in1 metal7 15.35 4.15 18.25 7.05 3
+pin e1 metal5 15.075 9.5 24.325 10.5 4
+pin out1 metal7 24.5 [expr {$upper + 1.8}] 27.5 [expr {$upper + 4.3}] 5
 pin in2 metal7 57.05 9.41 59.95 12.31 6
 pin e2 metal1 63.05 7.95 81.6 8.9 7
-pin out2 metal7 98.5 [expr {$upper + 2.3}] 101.5 [expr {$upper + 4.3}] 8
+pin out2 metal7 88.0 [expr {$rise_low - 0.8}] 91.0 [expr {$column_top + 0.8}] 8
 pin feed1 metal7 49.5 32.5 52.5 35.5 9
 pin feed2 metal7 104.8 5.0 107.8 8.0 10
 pin ibias1 metal3 0 40.0 3.0 41.0 11

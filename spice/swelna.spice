@@ -1,6 +1,7 @@
 * Line lengths are delays in ps at z0 = 50 ohm; 1 ps is 50.4 degrees at 140 GHz.
-* Magic extracts no inductance, so the strap, via and return inductances of spice/budgets.spice
-* stay in this level, and every deck that includes this file includes that one too.
+* Magic extracts no inductance, so the wire, strap, via and return inductances of
+* spice/budgets.spice stay in this level, and every deck that includes this file includes
+* that one too.
 * The line delays and capacitor sides of the networks are parameters written by make networks,
 * which re-tunes them on the extracted core.
 .include networks.spice
@@ -49,6 +50,24 @@ xl7b n7 no gnd tline z0=50 td={omn_series_delay/2}
 xcout no rfout cap_cmim w={omn_block_side} l={omn_block_side}
 .ends swelna_omn
 
+* lna_core as the top level sees it, with the solved inductance of each internal wire in
+* series at its pin and each return from its pin to ground (doc/inductance.md). Every
+* inductor points into its pin, as the sources of the solve do, so the couplings keep
+* their solved signs; those under 0.1 are left out.
+.subckt lna_core_wired vcc gnd in1 e1 out1 in2 out2 feed1 feed2 ibias1 ibias2 sleep
+xcore vcc gnd cin1 ce1 cout1 cin2 e2 cout2 feed1 feed2 ibias1 ibias2 dret1 dret2 sleep fret1 fret2 lna_core
+lwin1 in1 cin1 {lwire_in1}
+lwe1 e1 ce1 {lwire_e1}
+lwout1 out1 cout1 {lwire_out1}
+lwin2 in2 cin2 {lwire_in2}
+lwout2 out2 cout2 {lwire_out2}
+le2 gnd e2 {lstrap_e2}
+ldret1 gnd dret1 {lstrap_dret1}
+ldret2 gnd dret2 {lstrap_dret2}
+lfret1 gnd fret1 {lstrap_fret1}
+lfret2 gnd fret2 {lstrap_fret2}
+.ends lna_core_wired
+
 .subckt swelna rfin rfout band trim0 trim1 trim2 iref vcc gnd
 ximn rfin in1 gnd swelna_imn
 xismn out1 in2 feed1 band vcc gnd swelna_ismn
@@ -59,12 +78,7 @@ xle1 e1 ne1 gnd tline z0=50 td=0.0421p
 le1 ne1 gnd {lvia_stub}
 
 * core and bias
-xcore vcc gnd in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 sleep fret1 fret2 lna_core
+xcore vcc gnd in1 e1 out1 in2 out2 feed1 feed2 ibias1 ibias2 sleep lna_core_wired
 xtrim iref trim0 trim1 trim2 ibias1 ibias2 vcc gnd sleep bias_trim
-le2 e2 gnd {lstrap_e2}
-ldret1 dret1 gnd {lstrap_dret1}
-ldret2 dret2 gnd {lstrap_dret2}
-lfret1 fret1 gnd {lstrap_fret1}
-lfret2 fret2 gnd {lstrap_fret2}
 
 .ends swelna

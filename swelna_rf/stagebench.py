@@ -42,7 +42,7 @@ LOAD_PAIRS = {"load1": (1, 2), "load2": (3, 4)}
 
 # lines of the swelna subcircuit that the fixtures copy, so they follow the design;
 # the wire loads stand there only while the core is not drawn
-CORE_LINES = ("xle1", "le1", "le2", "ldret1", "ldret2", "lfret1", "lfret2")
+CORE_LINES = ("xle1", "le1")
 WIRE_LOADS = {"core": ("cw1", "cw2", "cw4", "cw5"), "out1": ("cw3",), "out2": ("cw6",)}
 
 
@@ -80,7 +80,7 @@ def fixtures(root, header, netlist, vdd):
 * core with its ground returns and wire loads as in swelna
 * test fixture: ideal mirror references in place of bias_trim, stage supply on
 .subckt core_fixture vcc in1 out1 in2 out2 feed1 feed2 gnd
-xcore vcc gnd in1 e1 out1 in2 e2 out2 feed1 feed2 ibias1 ibias2 dret1 dret2 gnd fret1 fret2 lna_core
+xcore vcc gnd in1 e1 out1 in2 out2 feed1 feed2 ibias1 ibias2 gnd lna_core_wired
 {core}
 iref1 gnd ibias1 {{{IBIAS1_CODE4}*(8+2*code)/16}}
 iref2 gnd ibias2 {{{IBIAS2_CODE4}*(8+2*code)/16}}
