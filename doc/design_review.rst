@@ -227,11 +227,11 @@ and D1 to E6 say where they come from.
    * - D3
      - The RF wires in1, e1, out1 and out2 carried no inductance.
      - high
-     - in1 and e1 reach the bottom edge at their device. Every wire is solved by make em, but
-       the stage-1 loops return through distant ground (in1 32.1, e1 32.6, out1 74.1 pH,
-       couplings up to 0.74), so they are not carried yet. Still open and listed in
-       signoff/pending.
-     - make em (doc/inductance.md)
+     - Each RF pin sits at its device over the core's ground plane (E1). Every wire is solved
+       by make em (in1 5.53, e1 0.29, out1 5.78, in2 5.71, out2 5.01 pH at 9bd24d0) and
+       carried in series at its pin in the top level (lna_core_wired in spice/swelna.spice).
+     - make em (doc/inductance.md); make layout (layout/inductance.py); rf bench at every
+       corner
    * - D4
      - Strap estimates low against coupled geometry: dret1 and the switch strap over 3 pH.
      - high
@@ -278,11 +278,16 @@ and D1 to E6 say where they come from.
        switch strap 4.88 pH), the rf bench at typ reads mu 0.978 and mu' 0.831 at 128 GHz. The
        core has no ground plane, and stage 1 finds ground metal 3.6 to 5.85 um from its devices.
      - critical
-     - Open: a continuous ground plane under the core, a new solve, every figure carried with
-       its coupling, and a re-tune with make networks. Two probes put the wire budgets that
-       work at about 6 pH on each input wire, 12 pH on each output wire, stage-1 returns under
-       1.1 pH and no coupling of 0.1 or more. Listed in signoff/pending (inductance).
-     - make em table; rf bench at every corner with the solved figures carried
+     - A Metal4 ground plane over Q1 and Q2 and under every stage-1 pin and the out2 pin,
+       joined to the rail, the mirror ground bars, the ptap rails and the ground under the
+       return pads, with a substrate tie beside Q1. Each RF pin sits at its device and e1 on a
+       Metal5 tab over the plane. make em at 9bd24d0 reads in1 5.53, e1 0.29, dret1 1.50, out1
+       5.78, in2 5.71, out2 5.01 pH and every coupling under 0.1. Every figure is carried
+       rounded up through lna_core_wired, and make networks re-tuned the networks for them:
+       every locked rf row holds at the four corners (12.79 dB after trim at slow_hot, worst
+       S11 -11.2 dB, least mu above 20 GHz 1.104). dret1 stays over the 1.1 pH aim at 1.5 pH.
+     - make em table; make layout; make networks confirm run; rf bench at every corner in
+       the sign-off run
    * - E2
      - make networks stopped at once from a clean clone (Error 127): its per-corner loop was
        deleted with the move of its bench into the sign-off configuration, and no test ran it.
@@ -309,9 +314,14 @@ and D1 to E6 say where they come from.
      - The 'tool:' inductance row named layout/straps.py as its stand-in, which passes the 3 pH
        budgets while the solve reads the switch strap at 4.88 pH and dret1 at 45.2 pH.
      - medium
-     - Open: the committed solve becomes the stand-in when the solved figures are carried.
-       The pending row now says plainly that the present stand-in does not hold.
-     - signoff/pending (inductance)
+     - doc/inductance.md records a digest of each solved cell's flattened geometry and labels.
+       make layout (layout/inductance.py) fails when the cell just drawn has another digest,
+       when a solved figure is over its carried value in spice/budgets.spice, or when a
+       coupling of 0.1 or more is not carried as a K parameter with its sign. layout/straps.py
+       prints its estimates beside the solves and gates nothing. The pending row names the
+       committed solve as the stand-in.
+     - make layout; tests/test_inductance.py (stale drawing, figure over its value, coupling
+       missing or of the wrong sign, garbled table)
    * - E5
      - In-channel flatness was printed nowhere. At typ the low band moves 1.87 dB over 119 to
        121 GHz and peaks at 123 GHz; at fast_cold it moves 1.95 dB and the high band 1.22 dB.

@@ -155,10 +155,10 @@ figure is over its carried value, or when a coupling of 0.1 or more is not carri
 `.param k_A_B` with its sign and its magnitude rounded up to two digits. The closed-form
 estimates of `layout/straps.py` are printed beside the solves and gate nothing. The benches
 and `make em` need only `make drawing`, which draws both cells and checks their current
-density, so that a changed drawing can be solved and simulated. The present table records
-no digest, and the top level still carries the 3 pH strap budgets and no wire
-inductance, so `make layout` fails until the redrawn core is solved and its figures are
-carried; `signoff/pending` says why.
+density, so that a changed drawing can be solved and simulated. lna_core is drawn over a
+Metal4 ground plane with each RF pin at its device, and `spice/swelna.spice` wraps it in
+lna_core_wired, which puts each solved wire in series at its pin and each return from its pin
+to ground. `signoff/pending` says what the solve leaves out.
 `make resistance CORNER=typ` runs the operating point with lna_core extracted with
 resistance.
 

@@ -183,11 +183,17 @@ sign-off is the pessimistic one for Vce and power. The stage-2 loss follows the 
 mirror ground paths, whose resistances do not scale exactly with the mirror ratio. The run
 of the previous drawing read 60.43 mW against 61.2 mW at typ in the power bench.
 
+On the drawing over the ground plane (9bd24d0, `signoff sim benches/resistance.toml dc
+--corner typ`, with and without `-D parasitics=c`) the typ point at 2.5 V read 58.990 mW,
+6.818 and 8.894 mA and a worst Vce of 1.264 / 1.289 V with resistance, against 59.514 mW,
+6.871 and 9.036 mA and 1.268 / 1.288 V with capacitance only. The plane and the shorter pins
+moved no figure by more than 5 mV or 0.03 mW against the drawing before.
+
 ## Inductance from 3D solves
 
 `make em` (outside CI) solves each loop of layout/loops with Palace from the drawn GDS and
 writes doc/inductance.md. The reference bar reads 18.11 pH against 17.08 pH for its closed
-form. On the redrawn cells:
+form. On the redrawn cells at 5ba60dc:
 - The switch strap reads 4.88 pH (2.19 times the formula estimate of 2.23 pH), over its
   3 pH budget. The strap from the sw plate down the three emitter stacks and back through
   the collector plates and ground bars is longer than the formula's pieces assume.
@@ -197,10 +203,8 @@ form. On the redrawn cells:
   returns through the same distant Metal4 ground: in1 32.1, e1 32.6, dret1 45.2 and out1
   74.1 pH, with couplings of 0.47 to 0.74.
 
-These figures are not yet carried in the top level, and signoff/pending says so. The
-switch strap needs the plate fed lower in the stack or a shorter ground return, and stage 1
-needs a ground plane under its devices before its loops mean what the top level's
-inductors mean; the networks are then re-tuned with `make networks`.
+The section on the ground plane under the core gives the figures of the present drawing,
+which the top level carries.
 
 `make layout` gates on the committed solve and no longer on the closed-form estimates of
 layout/straps.py, which the solve at 5ba60dc places from 0.22 (dret2) to 15.7 (dret1) times
@@ -217,6 +221,75 @@ from its solve as not used.
 The benches and `make em` depend on `make drawing`, which draws the cells and checks
 their current density without the table, because a changed drawing must be solved before
 `make layout` can pass.
+
+## Ground plane under the core
+
+**Failure.** With every solved figure of the drawing at 5ba60dc carried at the lna_core pins
+(in1 32.1, e1 32.6, dret1 45.2, out1 74.1 pH with couplings of 0.47 to 0.74, in2 5.7, out2
+36.5 pH, switch strap 4.88 pH), the rf bench at typ read mu 0.978 and mu' 0.831 at 128 GHz.
+**Cause.** The RF pins sat at the cell edge at the ends of TopMetal2 wires 10 to 32 um long
+with no ground under them. Stage 1 found ground metal only 3.6 to 5.85 um from its devices,
+so all four stage-1 loops returned through the same distant Metal4, and the out2 pin was
+11.9 um from any ground.
+**Fix.** The core is drawn over a Metal4 ground plane, and each pin sits at its device:
+- Metal4 runs over Q1 and Q2 between the e1 stack and the Q2 rise, under the in1 pad, and
+  under and around the out1 pin. It joins the rail, the QM1 ground bar, the ptap rail and the
+  ground under CT1. Wide Metal4 keeps 0.6 um from other nets where their run is long.
+- Stage 2 gets Metal4 under and beside the out2 pin, joined to the ground strip of the dret2
+  pad and to the QM2 ground bar.
+- in1 is the TopMetal2 pad of its riser, out1 and out2 the TopMetal2 ends of the collector
+  rises, and e1 a Metal5 tab of the emitter stack over the plane. The wires to the cell edge
+  and the TopMetal1 and TopMetal2 emitter plates are gone, and the top level's lines reach
+  the pins over the plane.
+- A substrate tie with a via stack up to the plane sits beside Q1.
+
+In the stage-1 solve the devices are now a ground block over their footprint, from Metal1
+up to the plane that lies over them. The first solve of the plane kept the block along their
+west end and the e1 pin on TopMetal2. It read in1 5.94, e1 3.79, dret1 5.86 and out1 6.66 pH,
+with couplings up to 0.115 (dret1 with out1). The e1 figure alone was more than the whole
+emitter line of the top level (2.1 pH), so e1 moved down to the Metal5 tab.
+
+`make em` at 9bd24d0 (doc/inductance.md) reads:
+
+| Loop | Before (pH) | Now (pH) | Carried (pH) |
+|---|---|---|---|
+| in1 | 32.09 | 5.53 | 5.6 |
+| e1 | 32.63 | 0.29 | 0.3 |
+| dret1 | 45.23 | 1.50 | 1.5 |
+| out1 | 74.12 | 5.78 | 5.8 |
+| fret1 | 0.95 | 0.95 | 1.0 |
+| in2 | 5.71 | 5.71 | 5.8 |
+| e2 | 0.73 | 0.72 | 0.8 |
+| dret2 | 0.58 | 0.57 | 0.6 |
+| fret2 | 1.07 | 1.06 | 1.1 |
+| out2 | 36.50 | 5.01 | 5.1 |
+| switch strap | 4.88 | 4.88 | 4.9 |
+
+Every coupling is now under 0.1. The largest are dret1 with out1 at 0.091 and in2 with e2 at
+0.075, so no K element is carried. spice/swelna.spice wraps lna_core in lna_core_wired. Each
+wire is an inductor in series at its pin and each return an inductor from its pin to ground,
+all pointing into the pin as the sources of the solve do, so a coupling that reaches 0.1
+after a later solve keeps its solved sign. The stage fixtures of the stages bench use the
+same wrapper.
+
+With the networks tuned for the old core, the rf bench (extracted core, codes held from
+27 C) read 20.26 and 20.25 dB after trim at typ, 13.24 and 13.04 dB at slow_hot and 22.88 and
+24.27 dB at fast_cold, where the balance reached 1.39 dB. The switch bench at slow_hot read
+-14.85 dB of isolation with the strap at 4.9 pH, against -16.68 dB with 3 pH.
+
+`make networks` (default corners, 12 rounds, 287 candidates) then took 12.8 minutes. Its
+rf bench at the four locked corners, on the extracted core at 79f142b:
+
+| Corner | Codes | Gain after trim (dB) | Untrimmed (dB) | Balance (dB) | NF (dB) | Worst S11 (dB) | Ripple (dB) | mu above 20 GHz |
+|---|---|---|---|---|---|---|---|---|
+| typ | 7, 7 | 22.07 / 22.11 | 20.10 / 20.37 | 0.03 | 5.71 / 5.98 | -21.4 / -11.2 | 1.26 / 0.49 | 1.125 |
+| slow_hot | 4, 7 | 12.88 / 12.79 | 12.88 / 11.03 | 0.09 | 8.35 / 8.86 | -19.1 / -11.5 | 0.79 / 0.84 | 1.160 |
+| slow_cold | 4, 7 | 19.18 / 19.15 | 19.18 / 17.83 | 0.03 | 5.71 / 5.95 | -23.7 / -11.7 | 0.52 / 0.89 | 1.138 |
+| fast_cold | 7, 2 | 25.13 / 25.98 | 23.35 / 28.00 | 0.85 | 3.73 / 3.73 | -15.3 / -11.7 | 2.25 / 1.00 | 1.104 |
+
+Every locked rf row holds, the gain after trim at slow_hot is above 12.5 dB, and the worst
+S11 is -11.2 dB. The low-band ripple at fast_cold (2.25 dB) and typ (1.26 dB) still misses
+its 1 dB stretch row.
 
 ## Network re-tune on the redrawn core
 
