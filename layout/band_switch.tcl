@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set device band_switch_npn
 set count 3
-set pitch 7.0
+set pitch 7.45
 
 # DC currents in mA from the switch bench at fast_cold (2.625 V, band at vcc),
 # which read 5.359 mA into the three bases. band_driver depends on neither iref
@@ -58,9 +58,13 @@ for {set i 0} {$i < $count} {incr i} {
 }
 
 # sw plate on TopMetal2, line attached at the centre device
+# The plate runs on east over the gnd strip on TopMetal1, so that the sw line
+# lands over ground.
 
+set strip_left 19.55
+set strip_right 21.2
 set plate_left -1.225
-set plate_right 17.875
+set plate_right $strip_right
 set plate_bottom -1.6
 set plate_top [expr {($count - 1) * $pitch + 1.6}]
 set feed_y [expr {($count - 1) / 2 * $pitch}]
@@ -85,7 +89,7 @@ for {set i 0} {$i < $count} {incr i} {
 }
 
 # ground bars and spines on Metal2
-# The bars keep 1.4 um from their own emitter strip and 1.8 um from the next
+# The bars keep 1.4 um from their own emitter strip and 2.0 um from the next
 # one, to limit the capacitance on sw. The last bar grows to carry the
 # substrate tie, and the spines start at the first bar.
 
@@ -112,6 +116,37 @@ rect metal1 0 $tie_bottom 16.65 $tie_top
 rect ptap 0 $tie_bottom 16.65 $tie_top
 rect ptapc 0.2 [expr {$tie_bottom + 0.2}] 16.45 [expr {$tie_top - 0.2}]
 rect via1 0.2 [expr {$tie_bottom + 0.2}] 16.45 [expr {$tie_top - 0.2}]
+
+# ground stack on the right spine, Metal2 to Metal5
+# The stack reaches within 0.28 um of the east ends of the emitter stacks, so
+# the return climbs right beside the current coming down them. Stacking the
+# bars as well would add 6 fF to sw for 0.2 pH less.
+
+set stack_inner 17.85
+set stack_outer [lindex $right_spine 1]
+foreach metal {metal2 metal3 metal4 metal5} {
+    rect $metal $stack_inner $ground_bottom $stack_outer $ground_top
+}
+foreach cut {via2 via3 via4} {
+    rect $cut [expr {$stack_inner + 0.1}] [expr {$ground_bottom + 0.1}] [expr {$stack_outer - 0.1}] [expr {$ground_top - 0.1}]
+}
+
+# gnd strip on TopMetal1, with teeth between the rows
+# The strip and the teeth keep 1.64 um (TM1.b) from the emitter plates, and
+# the 7.2 um pitch leaves a 1.77 um tooth between two plates. The teeth cover
+# the east 5.5 um of the rows, where the plate carries most of the switch
+# current; along the whole rows they would add about 8 fF to sw.
+
+set tm1_space 1.64
+set teeth_left 14.0
+rect metal6 $strip_left $ground_bottom $strip_right $ground_top
+rect via5 [expr {$strip_left + 0.4}] [expr {$ground_bottom + 0.4}] [expr {$strip_right - 0.4}] [expr {$ground_top - 0.4}]
+for {set i 0} {$i < $count} {incr i} {
+    set y [expr {$i * $pitch}]
+    set bottom [expr {$y + 1.07 + $tm1_space}]
+    set top [expr {$i == $count - 1 ? $ground_top : $y + $pitch - 1.085 - $tm1_space}]
+    rect metal6 $teeth_left $bottom $strip_left $top
+}
 
 # base straps on Metal1, ctl bus on Metal3
 # Each base strip widens downward into a strap that runs out under the spines
@@ -152,9 +187,8 @@ port make 1
 box [um [expr {$centre - 1}]] [um $bus_bottom] [um [expr {$centre + 1}]] [um [expr {$bus_bottom + $bus_width}]]
 label ctl c metal3
 port make 2
-lassign $right_spine spine_left spine_right
-box [um $spine_left] [um [expr {$feed_y - 1}]] [um $spine_right] [um [expr {$feed_y + 1}]]
-label gnd c metal2
+box [um $strip_left] [um [expr {$feed_y - 1}]] [um $strip_right] [um [expr {$feed_y + 1}]]
+label gnd c metal6
 port make 3
 
 # write
@@ -168,18 +202,25 @@ gds write band_switch.gds
 # strap list
 # Rises follow the kit's typical stack: the emitter stack climbs from the middle
 # of Metal2 to the middle of TopMetal2, a ground via from the middle of Metal1
-# to the middle of Metal2. Plate lengths run from the feed row to each device's
-# row, and the centre device takes the half height of its own TopVia2 row. A
-# ground bar runs from the device's centre to the nearer spine.
+# to the middle of Metal2, the ground stack from the middle of Metal2 to the
+# middle of TopMetal1. The lead runs from the landing of the sw line to the
+# east end of the emitter plates. Plate lengths run from the feed row to each
+# device's row, and the centre device takes the half height of its own TopVia2
+# row. A ground bar runs from the device's centre to the ground stack.
 
 set stack_rise 10.49
 set via_rise 0.955
+set ground_rise 5.19
 set plate_width [expr {$plate_right - $plate_left}]
-set bar_length [expr {min($centre - [lindex $left_spine 1], [lindex $right_spine 0] - $centre)}]
+set plate_height [expr {$plate_top - $plate_bottom}]
+set lead_length [expr {$strip_right - 0.4 - 17.875}]
+set bar_length [expr {$stack_inner - $centre}]
 set collector_length [expr {($via_bottom + $via_top) / 2 - (1.02 + 1.46) / 2}]
 set out [open straps.txt w]
 puts $out "# NAME LENGTH_UM WIDTH_UM LAYER"
 puts $out "# via paths give their rise as LENGTH"
+puts $out [format "switch_lead %.2f %.2f metal7" $lead_length $plate_height]
+puts $out [format "switch_ground_stack %.2f %.2f via2" $ground_rise [expr {$ground_top - $ground_bottom}]]
 for {set i 0} {$i < $count} {incr i} {
     set y [expr {$i * $pitch}]
     set name q[expr {$i + 1}]
@@ -195,8 +236,8 @@ close $out
 # current-density list
 # Metal lines cut across the conductor, and via lines box the cuts of one path.
 # Every collector and ground line carries the whole device current, and the
-# spines the whole switch current, since the split between the two spines
-# depends on where the ground is taken.
+# spines, the ground stack and the gnd strip the whole switch current, since
+# the split between the two spines depends on where the ground is taken.
 
 set half [expr {$device_current / 2}]
 set out [open density.txt w]
@@ -206,6 +247,7 @@ proc path {name current layer x1 y1 x2 y2} {
 }
 set cut_left [expr {[lindex $left_spine 1] + 0.3}]
 set cut_right [mirror $cut_left]
+set bar_cut_right [expr {$stack_inner - 0.2}]
 for {set i 0} {$i < $count} {incr i} {
     set y [expr {$i * $pitch}]
     set name q[expr {$i + 1}]
@@ -226,7 +268,7 @@ for {set i 0} {$i < $count} {incr i} {
     set top [expr {$i == $count - 1 ? $ground_top : $y + $bar_top}]
     path ${name}_ground_via $device_current via1 -0.9 [expr {$y + $via_bottom - 0.05}] 17.55 [expr {$y + $via_top + 0.05}]
     path ${name}_bar_left $device_current metal2 $cut_left [expr {$y + $bar_bottom - 0.1}] $cut_left [expr {$top + 0.1}]
-    path ${name}_bar_right $device_current metal2 $cut_right [expr {$y + $bar_bottom - 0.1}] $cut_right [expr {$top + 0.1}]
+    path ${name}_bar_right $device_current metal2 $bar_cut_right [expr {$y + $bar_bottom - 0.1}] $bar_cut_right [expr {$top + 0.1}]
 
     # emitter stack to the sw plate
     path ${name}_emitter_via1 $device_current via1 -0.5 [expr {$y - 0.8}] 17.15 [expr {$y + 0.8}]
@@ -255,8 +297,16 @@ for {set i 0} {$i < $count} {incr i} {
 for {set i 1} {$i < $count} {incr i} {
     set y [expr {($i - 1) * $pitch + ($bar_top + $pitch + $bar_bottom) / 2}]
     path spine_left_$i $switch_current metal2 [expr {[lindex $left_spine 0] - 0.1}] $y [expr {[lindex $left_spine 1] + 0.3}] $y
-    path spine_right_$i $switch_current metal2 [expr {[lindex $right_spine 0] - 0.3}] $y [expr {[lindex $right_spine 1] + 0.1}] $y
+    path spine_right_$i $switch_current metal2 [expr {$stack_inner - 0.1}] $y [expr {$stack_outer + 0.1}] $y
 }
+
+# ground stack and gnd strip
+foreach cut {via2 via3 via4} {
+    path stack_$cut $switch_current $cut [expr {$stack_inner - 0.05}] [expr {$ground_bottom - 0.05}] [expr {$stack_outer + 0.05}] [expr {$ground_top + 0.05}]
+}
+path strip_via5 $switch_current via5 [expr {$strip_left - 0.05}] [expr {$ground_bottom - 0.05}] [expr {$strip_right + 0.05}] [expr {$ground_top + 0.05}]
+set strip_cut [expr {$feed_y + 1.5}]
+path strip $switch_current metal6 [expr {$strip_left - 0.3}] $strip_cut [expr {$strip_right + 0.3}] $strip_cut
 close $out
 
 quit -noprompt

@@ -4,7 +4,7 @@
 * here or when the drawing has changed since the solve.
 
 * switch emitter straps, via stacks and ground vias, the three devices together
-.param lstrap_switch = 4.9p
+.param lstrap_switch = 3.2p
 
 * stage-1 wires: in1 riser, e1 tab and stack, out1 rise
 .param lwire_in1 = 5.6p
