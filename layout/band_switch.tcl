@@ -4,6 +4,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set device band_switch_npn
 set count 3
+
+# Rows 7.45 um apart leave a 2.0 um TopMetal1 tooth between two emitter plates
+# and keep the pSD of neighbouring devices 0.34 um apart (pSD.b 0.31). At 7.0
+# um the pSD overlapped, at 7.2 um it came 0.09 um apart.
 set pitch 7.45
 
 # DC currents in mA from the switch bench at fast_cold (2.625 V, band at vcc),
@@ -89,7 +93,7 @@ for {set i 0} {$i < $count} {incr i} {
 }
 
 # ground bars and spines on Metal2
-# The bars keep 1.4 um from their own emitter strip and 2.0 um from the next
+# The bars keep 1.4 um from their own emitter strip and 2.3 um from the next
 # one, to limit the capacitance on sw. The last bar grows to carry the
 # substrate tie, and the spines start at the first bar.
 
@@ -120,7 +124,7 @@ rect via1 0.2 [expr {$tie_bottom + 0.2}] 16.45 [expr {$tie_top - 0.2}]
 # ground stack on the right spine, Metal2 to Metal5
 # The stack reaches within 0.28 um of the east ends of the emitter stacks, so
 # the return climbs right beside the current coming down them. Stacking the
-# bars as well would add 6 fF to sw for 0.2 pH less.
+# bars as well adds 5.3 fF to sw for 0.2 pH less.
 
 set stack_inner 17.85
 set stack_outer [lindex $right_spine 1]
@@ -132,10 +136,10 @@ foreach cut {via2 via3 via4} {
 }
 
 # gnd strip on TopMetal1, with teeth between the rows
-# The strip and the teeth keep 1.64 um (TM1.b) from the emitter plates, and
-# the 7.2 um pitch leaves a 1.77 um tooth between two plates. The teeth cover
-# the east 5.5 um of the rows, where the plate carries most of the switch
-# current; along the whole rows they would add about 8 fF to sw.
+# The strip and the teeth keep 1.64 um (TM1.b) from the emitter plates. The
+# teeth run beside the east end of the emitter plates, where the plate carries
+# most of the switch current. Run along the whole rows they add 7.4 fF to sw
+# and take nothing off the solved loop.
 
 set tm1_space 1.64
 set teeth_left 14.0
