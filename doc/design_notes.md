@@ -77,6 +77,32 @@ at slow_hot with code 7, 2 pH more in the switch strap costs 2.4 dB at 120 GHz a
 in every stub via 3 dB (extracted core, sweep below). Both budgets are hard limits for the
 drawing of the lines.
 
+**Shorter ground loop.** The switch loop read 4.88 pH in doc/inductance.md (make em at
+5ba60dc), because the current came down 9 um of emitter stack and went back along the Metal2
+bars to a Metal2 gnd pin several um away. At ddf3b43 the right spine is stacked from Metal2
+to Metal5 0.28 um from the east ends of the emitter stacks and joins, through TopVia1, a
+TopMetal1 gnd strip that holds the gnd pin. The sw plate runs on over the strip, so the sw line
+lands 2.8 um over ground, and TopMetal1 teeth reach from the strip between the rows beside the
+east end of the emitter plates. The rows are now 7.45 um apart, which fits the teeth and keeps
+the pSD of neighbouring devices apart. `layout/em.py --only switch` at ddf3b43 solves the loop
+at 3.11 pH, and spice/budgets.spice carries 3.2 pH. The switch bench at slow_hot
+(`signoff sim`, no mismatch samples) on the extracted band_switch reads:
+
+| Drawing | Solved loop (pH) | lstrap_switch (pH) | sw to gnd, extracted (fF) | s21_on_db (dB) | s21_off_db (dB) |
+|---|---|---|---|---|---|
+| 9bd24d0 | 4.88 | 4.9 | 20.9 | -14.85 | -4.94 |
+| ddf3b43 | 3.11 | 3.2 | 26.4 | -16.61 | -5.11 |
+
+The base current is unchanged (ib_total_ma 3.26). The landing alone, solved with the plate
+shorted to the strip 1 um west of the sw line end, reads 1.04 pH, a third of the loop, and
+TM1.b keeps the strip 1.64 um from the emitter plates. More ground beside the stacks adds
+off-state capacitance faster than it takes inductance off the loop. In trial drawings derived
+from ddf3b43 and not kept, stacking the bars to Metal5 as well solved at 2.91 pH with 5.3 fF
+more on sw, and teeth along the whole rows at 3.10 pH with 7.4 fF more. An earlier trial with
+stacked bars and TopMetal1 bars along the whole rows solved at 2.76 pH, but with 36 fF on sw
+and lstrap_switch at 2.8 pH the switch bench read s21_off_db -5.93 dB at slow_hot. The loop
+is therefore left at 3.1 pH rather than the 2.5 pH aimed at.
+
 ## Networks on the load-reflection plane
 
 The stages bench gives the extracted stages' two-ports, the noise parameters of stage 1 and
