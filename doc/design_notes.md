@@ -275,7 +275,7 @@ west end and the e1 pin on TopMetal2. It read in1 5.94, e1 3.79, dret1 5.86 and 
 with couplings up to 0.115 (dret1 with out1). The e1 figure alone was more than the whole
 emitter line of the top level (2.1 pH), so e1 moved down to the Metal5 tab.
 
-`make em` at 9bd24d0 (doc/inductance.md) reads:
+`make em` at 8b4bfc4 (doc/inductance.md, the lna_core figures the same as at 9bd24d0) reads:
 
 | Loop | Before (pH) | Now (pH) | Carried (pH) |
 |---|---|---|---|
@@ -289,7 +289,7 @@ emitter line of the top level (2.1 pH), so e1 moved down to the Metal5 tab.
 | dret2 | 0.58 | 0.57 | 0.6 |
 | fret2 | 1.07 | 1.06 | 1.1 |
 | out2 | 36.50 | 5.01 | 5.1 |
-| switch strap | 4.88 | 4.88 | 4.9 |
+| switch strap | 4.88 | 3.11 | 3.2 |
 
 Every coupling is now under 0.1. The largest are dret1 with out1 at 0.091 and in2 with e2 at
 0.075, so no K element is carried. spice/swelna.spice wraps lna_core in lna_core_wired. Each
@@ -316,6 +316,21 @@ rf bench at the four locked corners, on the extracted core at 79f142b:
 Every locked rf row holds, the gain after trim at slow_hot is above 12.5 dB, and the worst
 S11 is -11.2 dB. The low-band ripple at fast_cold (2.25 dB) and typ (1.26 dB) still misses
 its 1 dB stretch row.
+
+The band switch was then redrawn for a shorter ground loop (3.11 pH, section on the drawn
+band switch). With the networks above, slow_hot picked codes 4 and 6 and read 12.56 and
+12.27 dB after trim in the search's cascade, so `make networks` ran again (12.6 minutes).
+Its rf bench at the four locked corners, on the extracted cells at 8b4bfc4, now the values of
+spice/networks.spice:
+
+| Corner | Codes | Gain after trim (dB) | Untrimmed (dB) | Balance (dB) | NF (dB) | Worst S11 (dB) | Ripple (dB) | mu above 20 GHz |
+|---|---|---|---|---|---|---|---|---|
+| typ | 6, 7 | 21.84 / 21.90 | 20.43 / 20.13 | 0.05 | 5.70 / 6.00 | -22.2 / -11.2 | 1.01 / 0.38 | 1.131 |
+| slow_hot | 4, 7 | 12.78 / 12.71 | 12.78 / 10.93 | 0.07 | 8.34 / 8.89 | -19.1 / -11.5 | 1.00 / 0.78 | 1.167 |
+| slow_cold | 4, 7 | 19.10 / 19.07 | 19.10 / 17.73 | 0.03 | 5.70 / 5.97 | -23.9 / -11.6 | 0.80 / 0.82 | 1.144 |
+| fast_cold | 7, 3 | 25.75 / 26.60 | 23.96 / 27.48 | 0.85 | 3.71 / 3.70 | -15.3 / -11.7 | 2.33 / 1.00 | 1.109 |
+
+Every locked rf row holds at the four corners.
 
 ## Network re-tune on the redrawn core
 
