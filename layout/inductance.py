@@ -235,6 +235,17 @@ def check(table_path=TABLE, budgets_path=BUDGETS, layout=LAYOUT):
             errors.append(f"{row['cell']} {row['source']} solved at {row['solved']:.2f} pH over the "
                           f"{carried:.2f} pH that {row['feeds']} carries")
 
+    # a loop solved with several sources has a coupling for every pair of them
+    sources = {}
+    for row in solved:
+        sources.setdefault((row["cell"], row["loop"]), []).append(row["source"])
+    listed = {(row["cell"], row["loop"], frozenset((row["first"], row["second"]))) for row in couplings}
+    for (cell, loop), names in sources.items():
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                if (cell, loop, frozenset((first, second))) not in listed:
+                    errors.append(f"{shown(table_path)} gives no coupling of {first} and {second} in {cell} {loop}")
+
     lines.append(f"{'cell':12} {'coupling':20} {'solved':>8} {'carried':>8}")
     for row in couplings:
         if abs(row["coupling"]) < NEGLECTED:

@@ -294,3 +294,11 @@ def test_em_takes_the_same_digest(tmp_path, monkeypatch):
     gds.unlink()
     with pytest.raises(em.EMError, match="coil.gds: missing"):
         em.drawing_digest(python(), "coil")
+
+
+def test_missing_coupling_of_a_loop_fails(case):
+    edit(case / "inductance.md", "| coil | pair | in, strap | 1.19 | 0.153 |\n", "")
+    run = check(case)
+    assert run.returncode == 1
+    assert "no coupling of in and strap in coil pair" in run.stderr
+
