@@ -62,9 +62,9 @@ def continuation_deck(circuit, settings, temp):
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def read_operating_point(path, temp):
-    """Node voltages at the last point of a temperature sweep that wrdata wrote with its vector
-    names, after checking that the sweep ran from 27 C to temp."""
+def read_operating_point(path, temp, first=False):
+    """Node voltages at the last point (or the first, at 27 C) of a temperature sweep that wrdata
+    wrote with its vector names, after checking that the sweep ran from 27 C to temp."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"no operating point {path.name}")
@@ -79,17 +79,18 @@ def read_operating_point(path, temp):
     if any(len(point) != len(names) for point in points):
         raise BenchError(f"{path.name} has a row that is not {len(names)} columns wide")
     try:
-        first = float(points[0][0])
+        start = [float(value) for value in points[0]]
         last = [float(value) for value in points[-1]]
     except ValueError:
         raise BenchError(f"{path.name}: a value is not a number") from None
-    if not all(math.isfinite(value) for value in last):
-        raise BenchError(f"{path.name}: the last point holds a value that is not finite")
-    if abs(first - START_TEMP) > END_TOLERANCE or abs(last[0] - temp) > END_TOLERANCE:
-        raise BenchError(f"{path.name} runs from {first:g} to {last[0]:g} C, not from {START_TEMP:g} to {temp:g} C")
+    if abs(start[0] - START_TEMP) > END_TOLERANCE or abs(last[0] - temp) > END_TOLERANCE:
+        raise BenchError(f"{path.name} runs from {start[0]:g} to {last[0]:g} C, not from {START_TEMP:g} to {temp:g} C")
+    chosen = start if first else last
+    if not all(math.isfinite(value) for value in chosen):
+        raise BenchError(f"{path.name}: the {'first' if first else 'last'} point holds a value that is not finite")
 
     voltages = {}
-    for name, value in zip(names[1:], last[1:]):
+    for name, value in zip(names[1:], chosen[1:]):
         if name == SCALE or "#" in name:
             continue
         if not NODE_NAME.fullmatch(name):
@@ -100,10 +101,10 @@ def read_operating_point(path, temp):
     return voltages
 
 
-def write_nodesets(source, target, temp):
+def write_nodesets(source, target, temp, first=False):
     """One .nodeset line for each node of the operating point in source; returns their count."""
-    voltages = read_operating_point(source, temp)
-    lines = [f"* operating point of {pathlib.Path(source).name} at {temp:g} C"]
+    voltages = read_operating_point(source, temp, first)
+    lines = [f"* operating point of {pathlib.Path(source).name} at {START_TEMP if first else temp:g} C"]
     lines += [f".nodeset v({name})={value:.9g}" for name, value in voltages.items()]
     pathlib.Path(target).write_text("\n".join(lines) + "\n")
     return len(voltages)
@@ -121,11 +122,43 @@ def analysis_deck(circuit, nodesets, section):
     return f"{circuit.rstrip()}\n.include {nodesets}\n{section}"
 
 
+def solved(path, temp):
+    try:
+        read_operating_point(path, temp)
+    except BenchError:
+        return False
+    return True
+
+
 def find(folder, name, circuit, settings, temp):
     """Nodeset file of each setting (a file stem with its parameter values), from one ngspice run
     of the continuation on circuit."""
     folder = pathlib.Path(folder)
-    run_ngspice(folder, f"{name}.sp", continuation_deck(circuit, settings, temp))
+    for stem in settings:
+        (folder / f"{stem}.txt").unlink(missing_ok=True)
+    failure = None
+    try:
+        run_ngspice(folder, f"{name}.sp", continuation_deck(circuit, settings, temp))
+    except BenchError as error:
+        failure = error
+    done = [stem for stem in settings if solved(folder / f"{stem}.txt", temp)]
+    if failure and not done:
+        raise failure
+
+    # A setting whose 27 C point failed from scratch starts again from the 27 C point of the
+    # nearest setting that converged, the one before it first. Mismatch samples at typ failed
+    # so in band 1 at a single code.
+    order = list(settings)
+    for stem in order:
+        if stem in done:
+            continue
+        place = order.index(stem)
+        neighbour = min(done, key=lambda other: (abs(order.index(other) - place), order.index(other) > place))
+        start = folder / f"{stem}_start.spice"
+        write_nodesets(folder / f"{neighbour}.txt", start, temp, first=True)
+        run_ngspice(folder, f"{stem}_retry.sp", continuation_deck(f"{circuit.rstrip()}\n.include {start.name}\n",
+                                                                  {stem: settings[stem]}, temp))
+
     nodesets = {}
     for stem in settings:
         nodesets[stem] = folder / f"{stem}.spice"

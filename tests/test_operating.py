@@ -87,3 +87,55 @@ def test_continuation_writes_every_setting_from_a_fresh_plot():
     assert body.index("destroy all") < body.index("alterparam code=3") < body.index("reset")
     assert body[body.index("reset") + 1] == temperature_sweep(85)
     assert "wrdata op_b1_c3.txt all" in body
+
+
+def write_sweep(path, level):
+    rows = [" temp-sweep  xdut.in1  xdut.out1"]
+    rows += [f" {temp:.8e}  {level + temp / 1000:.8e}  {2 * level:.8e}" for temp in (27.0, 29.0, 31.0)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_a_setting_that_fails_from_scratch_starts_from_its_neighbour(tmp_path, monkeypatch):
+    from swelna_rf import operating
+
+    decks = []
+
+    def fake(folder, name, text):
+        decks.append((name, text))
+        for stem, level in (("a", 0.8), ("b", 0.9), ("c", 1.0)):
+            if f"wrdata {stem}.txt" in text and (stem != "b" or ".include b_start.spice" in text):
+                write_sweep(folder / f"{stem}.txt", level)
+        if name == "op.sp":
+            raise BenchError("ngspice reported 'Error: Transient op failed, timestep too small' in op.sp")
+
+    monkeypatch.setattr(operating, "run_ngspice", fake)
+    found = operating.find(tmp_path, "op", "* circuit\n", {"a": {"code": 1}, "b": {"code": 2}, "c": {"code": 3}}, 31.0)
+    assert [name for name, _ in decks] == ["op.sp", "b_retry.sp"]
+    assert "alterparam code=2" in decks[1][1] and "alterparam code=1" not in decks[1][1]
+    start = (tmp_path / "b_start.spice").read_text()
+    assert "v(xdut.in1)=0.827" in start and "at 27 C" in start
+    assert "v(xdut.in1)=0.931" in found["b"].read_text()
+
+
+def test_a_setting_that_fails_again_fails_the_bench(tmp_path, monkeypatch):
+    from swelna_rf import operating
+
+    def fake(folder, name, text):
+        if name == "op.sp":
+            write_sweep(folder / "a.txt", 0.8)
+        raise BenchError(f"ngspice reported 'Error: Transient op failed' in {name}")
+
+    monkeypatch.setattr(operating, "run_ngspice", fake)
+    with pytest.raises(BenchError, match="b_retry.sp"):
+        operating.find(tmp_path, "op", "* circuit\n", {"a": {"code": 1}, "b": {"code": 2}}, 31.0)
+
+
+def test_no_setting_solved_gives_the_first_error(tmp_path, monkeypatch):
+    from swelna_rf import operating
+
+    def fake(folder, name, text):
+        raise BenchError("ngspice reported 'Error: unknown subckt' in op.sp")
+
+    monkeypatch.setattr(operating, "run_ngspice", fake)
+    with pytest.raises(BenchError, match="unknown subckt"):
+        operating.find(tmp_path, "op", "* circuit\n", {"a": {"code": 1}}, 31.0)
