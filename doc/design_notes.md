@@ -617,6 +617,21 @@ the sign-off run at c559e29), nf_low_db 5.613 to 6.385 and nf_high_db 5.869 to 6
 analysis deck of the eleven needed gmin stepping, so the nodesets of the continuation run
 hold the same mismatch draw as the analysis runs.
 
+**Failure.** The clean-clone CI run at 4360353, the first on the core over its ground plane,
+stopped the rf bench at three of ten mismatch samples at typ (2, 5 and 8) with 'Transient op
+failed, timestep too small' in the continuation run. At sample 2 only band 1 at code 2 failed:
+its 27 C point, solved from scratch, ran out of gmin steps, source steps and the transient
+after them, while every other setting of the same run converged.
+**Cause.** The 27 C start of each setting is solved from scratch, and for a few mismatch draws
+one setting has no path there from the junction start values.
+**Fix.** A setting that fails starts again, in a deck of its own, from the 27 C point of the
+nearest setting that converged (the one before it first), as nodesets, and then runs its own
+sweep. The codes differ by one step of the DAC, so the start lies close. A setting that fails
+again fails the bench, and a run in which no setting converges gives its first error. The rf
+bench at typ with `--samples 10` at 40c91e4 retried one setting at each of the three samples
+(band 1 code 2 at sample 2, band 0 code 6 at sample 5, band 0 code 1 at sample 8), and all
+eleven runs converged, with gain under mismatch from 19.87 dB (sample 3) to 21.80 dB.
+
 ## rf bench over supply and temperature
 
 `signoff sim signoff/swelna.toml rf --corner typ --samples 0 -j 1 --at vdd=2.375,2.5,2.625
