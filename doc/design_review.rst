@@ -308,7 +308,10 @@ and D1 to E6 say where they come from.
        a deck of its own for the sp and noise analyses. The hand nodesets and their
        temperature shift are gone. The rf, stages, networks and model benches use it
        (swelna_rf/operating.py), and a failed or short sweep fails the bench. The rf bench at
-       typ prints the same figures in 101 s against 32 s.
+       typ prints the same figures in 101 s against 32 s. A setting whose 27 C start fails from
+       scratch (three mismatch samples at typ on the core over its ground plane) starts again
+       from the 27 C point of its nearest converged neighbour, and fails the bench if it fails
+       again.
      - rf bench over 2.375, 2.5 and 2.625 V by -40, 27 and 85 C at tt, every point
        converged (design notes, rf bench over supply and temperature); rf bench at every
        locked corner and 10 mismatch samples; tests/test_operating.py
