@@ -142,8 +142,10 @@ def find(folder, name, circuit, settings, temp):
     except BenchError as error:
         failure = error
     done = [stem for stem in settings if solved(folder / f"{stem}.txt", temp)]
-    if failure and not done:
-        raise failure
+    if not done:
+        if failure:
+            raise failure
+        read_operating_point(folder / f"{next(iter(settings))}.txt", temp)
 
     # A setting whose 27 C point failed from scratch starts again from the 27 C point of the
     # nearest setting that converged, the one before it first. Mismatch samples at typ failed
