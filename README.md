@@ -34,63 +34,64 @@ It runs from 2.375 to 2.625 V over -40 to 85 C.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration at revision
-54eca35 (CI on a clean clone), with lna_core and band_switch extracted from their drawings (capacitance only; the
-strap inductances are the budgets of `spice/budgets.spice`) and band_driver and bias_trim
+dd618e5 (CI on a clean clone), with lna_core and band_switch extracted from their drawings
+(capacitance only; every wire, strap and return carries its solved inductance from
+`doc/inductance.md`, rounded up in `spice/budgets.spice`) and band_driver and bias_trim
 simulated as schematics. signoff's own table therefore labels every row "met on the
 schematic", although each transistor row runs on the extracted core. Corners are typ (tt,
 2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C), slow_cold (ss, 2.375 V, -40 C) and fast_cold
 (ff, 2.625 V, -40 C), with ten mismatch samples at typ. Gain is taken after trim, with codes
 picked at 27 C and 2.5 V at each process corner and held; untrimmed means code 4 in both
-bands. All three configurations end in SIGNOFF PASS. The stretch rows of untrimmed balance
-and of channel ripple miss at some corners, and `signoff/pending` lists those misses beside
-the inductance that the top level does not carry yet. `doc/datasheet.md` gives every row with min, typ
-and max, and `doc/datasheet_values.csv` is the run's record.
+bands. All three configurations end in SIGNOFF PASS. The stretch rows of untrimmed balance,
+low-band channel ripple and input P1dB miss at some corners, and `signoff/pending` lists
+those misses beside the inductance, which no sign-off check extracts. `doc/datasheet.md`
+gives every row with min, typ and max, and `doc/datasheet_values.csv` is the run's record.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| gain, typical | at least 10 dB | 18.19 dB | typ | extracted core |
-| gain at 120 GHz | at least 10 dB | 12.73 dB | slow_hot | extracted core |
-| gain at 140 GHz | at least 10 dB | 12.40 dB | slow_hot | extracted core |
-| gain balance | at most 1.5 dB | 0.59 dB | slow_cold | extracted core |
-| gain under mismatch | at least 10 dB | 15.97 dB | typ, sample 3 | extracted core |
-| noise figure at 120 GHz | at most 10.5 dB | 8.30 dB | slow_hot | extracted core |
-| noise figure at 140 GHz | at most 10.5 dB | 8.86 dB | slow_hot | extracted core |
-| S11, 118 to 122 GHz | at most -6 dB | -11.83 dB | fast_cold | extracted core |
-| S11, 138 to 142 GHz | at most -6 dB | -11.49 dB | fast_cold | extracted core |
-| mu, 1 to 200 GHz | above 1.001 | 1.0023 (1 GHz) | fast_cold | extracted core |
-| mu', 1 to 200 GHz | above 1.001 | 1.0033 (1 GHz) | every corner | extracted core |
-| switch isolation at 140 GHz | at most -14 dB | -16.68 dB | slow_hot | extracted switch |
+| gain, typical | at least 10 dB | 21.84 dB | typ | extracted core |
+| gain at 120 GHz | at least 10 dB | 12.78 dB | slow_hot | extracted core |
+| gain at 140 GHz | at least 10 dB | 12.71 dB | slow_hot | extracted core |
+| gain balance | at most 1.5 dB | 0.85 dB | fast_cold | extracted core |
+| gain under mismatch | at least 10 dB | 19.87 dB | typ, sample 3 | extracted core |
+| noise figure at 120 GHz | at most 10.5 dB | 8.34 dB | slow_hot | extracted core |
+| noise figure at 140 GHz | at most 10.5 dB | 8.89 dB | slow_hot | extracted core |
+| S11, 118 to 122 GHz | at most -6 dB | -15.30 dB | fast_cold | extracted core |
+| S11, 138 to 142 GHz | at most -6 dB | -11.22 dB | typ | extracted core |
+| mu, 1 to 200 GHz | above 1.001 | 1.0077 (1 GHz) | fast_cold | extracted core |
+| mu', 1 to 200 GHz | above 1.001 | 1.0033 | every corner | extracted core |
+| switch isolation at 140 GHz | at most -14 dB | -16.61 dB | slow_hot | extracted switch |
 | supply power, code 7 | at most 65 mW | 59.5 mW | typ | extracted core |
 | supply power, code 7, iref 110 uA | at most 65 mW | 63.9 mW | typ | extracted core |
 | Vce, steady state at 2.625 V | at most 1.4 V | 1.373 V | slow_hot corner at -40 C | extracted core |
-| Vce, vcc first, iref absent | at most 1.4 V | 0.205 V | fast_cold corner at 85 C | extracted core |
+| Vce, vcc first, iref absent | at most 1.4 V | 0.206 V | fast_cold corner at 85 C | extracted core |
 | Vce, any time, both power-up orders | at most 1.4 V | 1.379 V | slow_hot corner at -40 C | extracted core |
-| model against transistors | at most 0.5 dB | 0.21 dB | typ | model against extracted core |
-| input P1dB at 120 GHz (stretch) | at least -18 dBm | -16.1 dBm | slow_cold | model |
-| input P1dB at 140 GHz (stretch) | at least -18 dBm | -17.2 dBm | fast_cold | model |
+| model against transistors | at most 0.5 dB | 0.07 dB | typ | model against extracted core |
+| input P1dB at 120 GHz (stretch) | at least -18 dBm | -18.6 dBm, missed | fast_cold | model |
+| input P1dB at 140 GHz (stretch) | at least -18 dBm | -19.6 dBm, missed | fast_cold | model |
 | iref wake point | at most 90 uA | 42.5 uA | fast_cold | bias_trim schematic |
-| untrimmed balance (stretch) | at most 1.5 dB | 3.85 dB, missed | fast_cold | extracted core |
-| gain ripple, 119 to 121 GHz (stretch) | at most 1 dB | 1.95 dB, missed | fast_cold | extracted core |
-| gain ripple, 139 to 141 GHz (stretch) | at most 1 dB | 1.22 dB, missed | fast_cold | extracted core |
+| untrimmed balance (stretch) | at most 1.5 dB | 3.52 dB, missed | fast_cold | extracted core |
+| gain ripple, 119 to 121 GHz (stretch) | at most 1 dB | 2.33 dB, missed | fast_cold | extracted core |
+| gain ripple, 139 to 141 GHz (stretch) | at most 1 dB | 1.00 dB | fast_cold | extracted core |
 
 | Corner | Codes (120, 140 GHz) | Gain after trim (dB) | Gain at code 4 (dB) | NF (dB) | Worst S11 (dB) | Least mu above 20 GHz |
 |---|---|---|---|---|---|---|
-| typ | 7, 4 | 18.20, 18.19 | 16.37, 18.19 | 5.85, 6.07 | -16.6, -12.3 | 1.121 |
-| slow_hot | 6, 7 | 12.73, 12.40 | 11.31, 10.51 | 8.30, 8.86 | -26.0, -13.1 | 1.166 |
-| slow_cold | 6, 7 | 18.00, 18.59 | 16.93, 17.19 | 5.76, 5.95 | -18.2, -12.3 | 1.133 |
-| fast_cold | 7, 2 | 20.80, 21.28 | 19.19, 23.04 | 3.86, 3.85 | -11.8, -11.5 | 1.090 |
+| typ | 6, 7 | 21.84, 21.90 | 20.43, 20.13 | 5.70, 6.00 | -22.2, -11.2 | 1.131 |
+| slow_hot | 4, 7 | 12.78, 12.71 | 12.78, 10.93 | 8.34, 8.89 | -19.1, -11.5 | 1.167 |
+| slow_cold | 4, 7 | 19.10, 19.07 | 19.10, 17.73 | 5.70, 5.97 | -23.9, -11.6 | 1.144 |
+| fast_cold | 7, 3 | 25.75, 26.60 | 23.96, 27.48 | 3.71, 3.70 | -15.3, -11.7 | 1.109 |
 
 | Corner | Ripple over the channel (dB) | 3-dB band, 120 GHz (GHz) | 3-dB band, 140 GHz (GHz) | Gain peaks (GHz) |
 |---|---|---|---|---|
-| typ | 1.87, 0.55 | 116.9 to 128.6 | 133.3 to 150.4 | 123, 142 |
-| slow_hot | 0.18, 0.50 | 114.7 to 124.5 | 125.9 to 146.7 | 120, 137 |
-| slow_cold | 0.59, 0.29 | 115.8 to 125.2 | 129.3 to 147.0 | 121, 139 |
-| fast_cold | 1.95, 1.22 | 116.5 to 134.4 | 134.8 to 158.4 | 127, 148 |
+| typ | 1.01, 0.38 | 116.5 to 125.7 | 128.6 to 147.0 | 121, 138 |
+| slow_hot | 1.00, 0.78 | 111.7 to 123.7 | 118.0 to 146.5 | 118, 133 |
+| slow_cold | 0.80, 0.82 | 113.4 to 123.7 | 121.7 to 146.1 | 119, 134 |
+| fast_cold | 2.33, 1.00 | 117.2 to 131.4 | 134.8 to 153.1 | 125, 144 |
 
 The ripple is the highest less the lowest |S21| within 1 GHz of the band centre at the
 picked code. The 3-dB band runs between the frequencies on either side of the centre where
-|S21| first falls 3 dB below its value at the centre. Both bands peak above their centres
-at typ and fast_cold, which sets the ripple there.
+|S21| first falls 3 dB below its value at the centre. The low band peaks above its centre at
+fast_cold, which sets the ripple there.
 
 `doc/datasheet_curves.png` shows |S21|, |S11| and the noise figure against frequency at typ
 at the picked codes.
@@ -108,7 +109,7 @@ short runs of the extracted core, runs the model in Icarus Verilog through
 where the gain law was not fitted unless a picked code is 0 or 7.
 
 The table below is from the sign-off run at 24174f9, before the core was redrawn; the run at
-54eca35 reads 0.21 dB for the model against the transistors at typ, and the datasheet gives
+dd618e5 reads 0.07 dB for the model against the transistors at typ, and the datasheet gives
 its P1dB and settling figures.
 
 | Corner | Codes | Model against transistors, 120 / 140 GHz (dB) | Worst over codes 1 to 6 (dB) | Input P1dB, 120 / 140 GHz (dBm) | Settling after a band step, rise / fall (ns) |

@@ -863,3 +863,11 @@ project take most. The spec check of swelna took 587 s and its faults 195 s, and
 spec check 370 s. The rise comes from the rf bench, whose 85 C runs spend most of their time
 in the gmin steps of band 0 (see the operating point of the rf bench). Every configuration
 ended in SIGNOFF PASS, with spec 19 of 19 and faults 2 of 2 in swelna.
+
+.ci/run on a clean clone of dd618e5 with an empty HOME, with nothing else running, took
+26 min 54 s: the unit tests 4 min 33 s, lna_core's spec check 451 s, swelna's spec check
+710 s and its faults 151 s. Every configuration ended in SIGNOFF PASS, with spec 19 of 19
+and faults 2 of 2 in swelna. The run before it, at 4360353, failed at the three mismatch
+samples that the neighbour start now carries (section on the operating point of the rf
+bench), and the one at b3b73f8 failed a unit test of a sweep that stops short, which the
+neighbour start broke and dd618e5 mends.
