@@ -865,7 +865,7 @@ in the gmin steps of band 0 (see the operating point of the rf bench). Every con
 ended in SIGNOFF PASS, with spec 19 of 19 and faults 2 of 2 in swelna.
 
 .ci/run on a clean clone of dd618e5 with an empty HOME, with nothing else running, took
-26 min 54 s: the unit tests 4 min 33 s, lna_core's spec check 451 s, swelna's spec check
+26 min 54 s: the unit tests 4 min 33 s, lna_core's spec check 458 s, swelna's spec check
 710 s and its faults 151 s. Every configuration ended in SIGNOFF PASS, with spec 19 of 19
 and faults 2 of 2 in swelna. The run before it, at 4360353, failed at the three mismatch
 samples that the neighbour start now carries (section on the operating point of the rf
