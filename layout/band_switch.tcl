@@ -207,7 +207,7 @@ gds write band_switch.gds
 # Rises follow the kit's typical stack: the emitter stack climbs from the middle
 # of Metal2 to the middle of TopMetal2, a ground via from the middle of Metal1
 # to the middle of Metal2, the ground stack from the middle of Metal2 to the
-# middle of TopMetal1. The lead runs from the landing of the sw line to the
+# middle of TopMetal1. The path runs from the landing of the sw line to the
 # east end of the emitter plates. Plate lengths run from the feed row to each
 # device's row, and the centre device takes the half height of its own TopVia2
 # row. A ground bar runs from the device's centre to the ground stack.
