@@ -142,6 +142,9 @@ def find(folder, name, circuit, settings, temp):
     except BenchError as error:
         failure = error
     done = [stem for stem in settings if solved(folder / f"{stem}.txt", temp)]
+    # an error that left every setting solved belongs to none of them, so it stands
+    if failure and len(done) == len(settings):
+        raise failure
     if not done:
         if failure:
             raise failure

@@ -139,3 +139,15 @@ def test_no_setting_solved_gives_the_first_error(tmp_path, monkeypatch):
     monkeypatch.setattr(operating, "run_ngspice", fake)
     with pytest.raises(BenchError, match="unknown subckt"):
         operating.find(tmp_path, "op", "* circuit\n", {"a": {"code": 1}}, 31.0)
+
+
+def test_an_error_with_every_setting_solved_fails(tmp_path, monkeypatch):
+    from swelna_rf import operating
+
+    def fake(folder, name, text):
+        write_sweep(folder / "a.txt", 0.8)
+        raise BenchError("ngspice reported 'Error: no such vector' in op.sp")
+
+    monkeypatch.setattr(operating, "run_ngspice", fake)
+    with pytest.raises(BenchError, match="no such vector"):
+        operating.find(tmp_path, "op", "* circuit\n", {"a": {"code": 1}}, 31.0)
