@@ -631,6 +631,8 @@ again fails the bench, and a run in which no setting converges gives its first e
 bench at typ with `--samples 10` at 40c91e4 retried one setting at each of the three samples
 (band 1 code 2 at sample 2, band 0 code 6 at sample 5, band 0 code 1 at sample 8), and all
 eleven runs converged, with gain under mismatch from 19.87 dB (sample 3) to 21.80 dB.
+An ngspice error in a continuation run that still leaves every setting solved belongs to no
+setting, so it fails the bench as before the neighbour start.
 
 ## rf bench over supply and temperature
 
