@@ -255,7 +255,8 @@ and D1 to E6 say where they come from.
    * - D7
      - Band settling ignores the code step (26 to 29 ns at the mirror nodes).
      - high
-     - Not built yet: belongs to the bias_trim redesign and the model.
+     - Not built yet: bias_trim redesign and model. Datasheet and README limit the model's
+       settling figures to the band switch and its tuning.
      - none yet
    * - D8
      - Supply power at iref 110 uA read 65.6 mW against 65 mW.

@@ -780,8 +780,10 @@ class Datasheet:
             "Input P1dB is found by sweeping the input power through the model at the band centre at each "
             "band's picked code. Settling is the time from the band edge until the gain stays within 0.1 dB "
             "of its final value, for a step of the band pin from 0 to 1 (rise) and back (fall), with the code "
-            "stepped between the picked codes at the same edge. Every figure in this table comes from the "
-            "model.")
+            "stepped between the picked codes at the same edge. The model steps the trim code at once, so these "
+            "figures cover the band switch and its tuning alone. On the transistors the stage bias settles more "
+            "slowly after a code step (design review D7), so a band change with its code step takes longer than "
+            "this table gives. Every figure in this table comes from the model.")
         self.fields["compression_table"] = table(
             ["Corner", "Input P1dB, 120 GHz (dBm)", "Input P1dB, 140 GHz (dBm)", "Settling, rise (ns)",
              "Settling, fall (ns)"], compression)

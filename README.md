@@ -120,7 +120,10 @@ its P1dB and settling figures.
 | fast_cold | 7, 6 | 0.01 / 0.05 | 0.17 | -18.0 / -18.4 | 1.91 / 4.67 |
 
 Settling is the model's time to stay within 0.1 dB of the final gain with the code stepped
-between the picked codes at the band edge. The circuit fault `trim1_gate_label` (the trim1
+between the picked codes at the band edge. The model steps the trim code at once, so these
+figures cover the band switch and its tuning alone. On the transistors the stage bias settles
+more slowly after a code step (design review D7), so a band change with its code step takes
+longer than this table gives. The circuit fault `trim1_gate_label` (the trim1
 switch left on the trim0 gate label) moves the model against the transistors to 1.19 dB at
 typ, which fails its row.
 
